@@ -1,0 +1,46 @@
+# HAWCS build and checks. Recipes are Tcl scripts or the tools themselves; see README.md.
+#   make            netlists, logic for d_cosim, synthesised logic
+#   make test       unit tests of the project's measurement scripts and netlist writers
+#   make channel    the whole channel at typical (function bench, one corner)
+#   make signoff    signoff run signoff/hawcs.toml (every bench, every corner)
+#   make check      all of the above, as CI runs it
+
+CELLS   := hawcs_csa hawcs_rpz hawcs_shaper hawcs_inj hawcs_disc hawcs_tdac hawcs_bias
+NETS    := $(CELLS:%=build/xschem/%.spice)
+export TMPDIR ?= /tmp
+
+.PHONY: all netlist logic synth test channel signoff check clean
+
+all: netlist logic synth
+
+netlist: $(NETS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $* build/xschem
+
+logic: build/logic/hawcs_logic_cosim.vvp
+
+build/logic/hawcs_logic_cosim.vvp: rtl/hawcs_logic.sv benches/cosim/hawcs_logic_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ benches/cosim/hawcs_logic_cosim.sv rtl/hawcs_logic.sv
+
+synth: build/synth/hawcs_logic.spice
+
+build/synth/hawcs_logic.spice: rtl/hawcs_logic.sv flow/synth.tcl scripts/json2spice.tcl
+	mkdir -p build/synth
+	yosys -q -l build/synth/synth.log -c flow/synth.tcl
+	tclsh scripts/json2spice.tcl build/synth/hawcs_logic.json hawcs_logic $@
+
+test: all
+	tclsh tests/run.tcl
+
+channel: all
+	signoff sim signoff/hawcs.toml function --corner tt
+
+signoff: all
+	signoff run signoff/hawcs.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* HAWCS charge-amplifier loop gain: the input node is split between the input gate (Y, hawcs_csa's IN)
+* and everything else on IN (X: strip, Cf's plate FB, Mf, Ctest, wire); a double-injection probe
+* (voltage, then current) sits between them. T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(X)/v(Y) and
+* Ti = i(into X)/i(into Y). Every block of the front end is present and loads its neighbour.
+.include benches/lib/sensor.spice
+.param ithr=200n
+vdd VDD 0 {vdd}
+xbias VDD 0 VBP VBN VCP VCN VBL hawcs_bias
+xcsa  VDD 0 Y X CSAO VBP VCP hawcs_csa
+xrpz  VDD 0 X CSAO SHI VBN hawcs_rpz
+xsh   VDD 0 CSAO SHI SHI SHO VBL VBP VBN VCP VCN hawcs_shaper
+xinj  VDD 0 X VCAL TP hawcs_inj
+xdisc VDD 0 SHO VTHL VBN VBP HIT hawcs_disc
+xtdac VDD 0 ITHR VBL VBN VBP T4 T3 T2 T1 T0 VTHL hawcs_tdac
+xlog  VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic
+xsen  X VDD 0 hawcs_sensor
+* the core's and the front end's estimated wire loads
+cw_in   X    VDD 30f
+cw_csao CSAO 0   15f
+cw_shi  SHI  VDD 10f
+cw_sho  SHO  0   10f
+cw_vbp  VBP  VDD 40f
+cw_vbn  VBN  0   40f
+cw_vcp  VCP  VDD 20f
+cw_vcn  VCN  0   20f
+cw_vbl  VBL  VDD 20f
+ithr VDD ITHR {ithr}
+rthr VDD ITHR 100meg
+vcal VCAL 0 {vdd}
+* the probe: X -- vx (ammeter) -- M -- vinj -- Y, current injected at M
+vx   M X dc 0
+vinj M Y dc 0 ac 0
+iinj 0 M dc 0 ac 0
+.control
+* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
+* transient settles the operating point (the deck checks the state it reaches)
+optran 1 1 1 10u 50m 0
+op
+alter vinj ac = 1
+ac dec 20 100 1g
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 20 100 1g
+let tv = -ac1.v(x)/ac1.v(y)
+let ti = ac2.i(vx)/ac2.i(vinj)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+wrdata loop_t.txt tdb tph
+.endc
+.end

@@ -1,0 +1,44 @@
+* HAWCS trim DAC: the five trim inputs count through codes 0..31 (10 us a code from 15 us; code 0 before),
+* driven by tester sources through 1 kOhm into kit buffers; VTHL - VBL is written for dac_post.tcl,
+* which samples each code 0.5 us before it ends. A 3000 e- pulse at 5 us gives this corner's gain.
+.include spice/hawcs_core.spice
+.include spice/hawcs_afe.spice
+.include benches/lib/sensor.spice
+.param ithr=200n q=3000
+vdd VDD 0 {vdd}
+xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
+xsen IN VDD 0 hawcs_sensor
+iq 0 IN pulse(0 {q*1.602e-19/10n} 5u 0.5n 0.5n 9.5n 1)
+ithr VDD ITHR {ithr}
+rthr VDD ITHR 100meg
+vcal VCAL 0 {vdd}
+* the test plate stays at VDD: tie cell into a kit buffer
+xtie VSS VSS VDD VDD HI LO sky130_fd_sc_hd__conb_1
+vss VSS 0 0
+xbtp LO VSS VSS VDD VDD TP sky130_fd_sc_hd__buf_1
+* binary counter on the trim inputs: bit b high for codes with bit b set, code k from 15u + 10u*k
+vb0 S0 0 pulse(0 {vdd} 25u 2n 2n {10u-2n} 20u)
+vb1 S1 0 pulse(0 {vdd} 35u 2n 2n {20u-2n} 40u)
+vb2 S2 0 pulse(0 {vdd} 55u 2n 2n {40u-2n} 80u)
+vb3 S3 0 pulse(0 {vdd} 95u 2n 2n {80u-2n} 160u)
+vb4 S4 0 pulse(0 {vdd} 175u 2n 2n {160u-2n} 320u)
+rs0 S0 B0 1k
+rs1 S1 B1 1k
+rs2 S2 B2 1k
+rs3 S3 B3 1k
+rs4 S4 B4 1k
+xb0 B0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+xb1 B1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+xb2 B2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
+xb3 B3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
+xb4 B4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+.control
+* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
+* transient settles the operating point (the deck checks the state it reaches)
+optran 1 1 1 10u 50m 0
+tran 20n 340u
+wrdata dac_pulse.txt v(sho)
+let d = v(vthl) - v(xafe.vbl)
+wrdata dac_d.txt d
+.endc
+.end

@@ -1,0 +1,61 @@
+* HAWCS function: the whole channel with its logic (rtl/hawcs_logic.sv in d_cosim), every analog block on
+* transistors. Reset, a trim search (VCAL set for 1500 e-), then EN (COUNT cleared), then 64 pulses of
+* 3000 e- at 100 kHz from the strip model. The clock (5 MHz) and the control inputs come from tester
+* sources through 100 Ohm with 1 ns edges. COUNT, TRIM and BUSY at the end go to function_post.tcl.
+.include spice/hawcs_core.spice
+.include spice/hawcs_afe.spice
+.include spice/hawcs_channel.spice
+.include benches/cosim/hawcs_logic_cosim.spice
+.include benches/lib/sensor.spice
+.model hawcs_lg d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/hawcs_logic_cosim.vvp"]
+.param ithr=200n q=3000 qcal=1500 ctest=8.2f tsearch=5u ten=850u tp0=860u
+vdd VDD 0 {vdd}
+xch VDD 0 IN ITHR VCAL CLK RST_N EN TRIM_START TRIM_LOAD TI4 TI3 TI2 TI1 TI0
++ C7 C6 C5 C4 C3 C2 C1 C0 T4 T3 T2 T1 T0 BUSY SHO VTHL hawcs_channel
+xsen IN VDD 0 hawcs_sensor
+iq 0 IN pulse(0 {q*1.602e-19/10n} {tp0} 0.5n 0.5n 9.5n 10u 64)
+ithr VDD ITHR {ithr}
+rthr VDD ITHR 100meg
+* VCAL from the tester: VDD less 1500 e- over Ctest, through 1 kOhm with 1 nF on the board
+vcal VCALS 0 {vdd-qcal*1.602e-19/ctest}
+rcal VCALS VCAL 1k
+ccal VCAL 0 1n
+* tester: clock 5 MHz, reset, search start, enable; trim load and stored code unused (0)
+vclk CLKS 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
+rclk CLKS CLK 100
+vrst RSTS 0 pwl(0 0 1u 0 1.001u {vdd})
+rrst RSTS RST_N 100
+vst STS 0 pwl(0 0 {tsearch} 0 {tsearch+1n} {vdd} {tsearch+1u} {vdd} {tsearch+1.001u} 0)
+rst STS TRIM_START 100
+ven ENS 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+ren ENS EN 100
+vld TRIM_LOAD 0 0
+vti4 TI4 0 0
+vti3 TI3 0 0
+vti2 TI2 0 0
+vti1 TI1 0 0
+vti0 TI0 0 0
+.control
+* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
+* transient settles the operating point (the deck checks the state it reaches)
+optran 1 1 1 10u 50m 0
+tran 20n 1.51m
+let n = length(v(c0)) - 1
+let bits = vector(14)
+let bits[0] = v(c7)[n]
+let bits[1] = v(c6)[n]
+let bits[2] = v(c5)[n]
+let bits[3] = v(c4)[n]
+let bits[4] = v(c3)[n]
+let bits[5] = v(c2)[n]
+let bits[6] = v(c1)[n]
+let bits[7] = v(c0)[n]
+let bits[8] = v(t4)[n]
+let bits[9] = v(t3)[n]
+let bits[10] = v(t2)[n]
+let bits[11] = v(t1)[n]
+let bits[12] = v(t0)[n]
+let bits[13] = v(busy)[n]
+wrdata fn_bits.txt bits
+.endc
+.end

@@ -1,0 +1,24 @@
+* Bench model of the p-on-n silicon strip: 1.3 pF to its bias return, 0.35 nA of leakage into IN with
+* its shot noise 2qIL. The return is the board's bias line, decoupled to VDD (as on the board), so the
+* strip rides the supply. The noise comes from a resistor of 2kT/(q IL) whose far end is driven to IN's
+* own voltage (no signal current), so only its noise current, 4kT/R = 2qIL, reaches IN.
+.subckt hawcs_sensor IN VDD VSS il=0.35n cdet=1.3p
+cdet IN RET {cdet}
+cdec RET VDD 10n
+rhv  RET HV 10k
+vhv  HV VSS dc {vdd}
+il   RET IN {il}
+rn   IN NX r='2*1.380649e-23*(temper+273.15)/(1.602e-19*max(il,1e-15))'
+enx  NX VSS IN VSS 1
+.ends hawcs_sensor
+* Static kit-cell drivers for a front end without the logic: test plate at VDD (TP low) and the trim
+* code given by ties (code 16 = 10000 unless a bench drives its own).
+.subckt hawcs_static_logic VDD VSS TP T4 T3 T2 T1 T0
+xtie VSS VSS VDD VDD HI LO sky130_fd_sc_hd__conb_1
+xbtp LO VSS VSS VDD VDD TP sky130_fd_sc_hd__buf_1
+xbt4 HI VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+xbt3 LO VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
+xbt2 LO VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
+xbt1 LO VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+xbt0 LO VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+.ends hawcs_static_logic

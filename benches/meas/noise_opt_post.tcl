@@ -1,0 +1,28 @@
+# noise_opt: ENC at each point of the tau and width sweeps (integrated .noise density over the 3000 e-
+# peak gain), then ENC at the chosen point (tau 1.0, width 100 um) over the lowest of each sweep.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+proc enc_point {tag} {
+    set p [meas::read_wrdata [run_file ${tag}_pulse.txt] 1]
+    set t [dict get $p x]; set v [dict get $p y1]
+    set base [meas::at $t $v 4.9e-6]
+    lassign [meas::peak $t $v 5.005e-6 15e-6] tp vp
+    set gain [expr {($vp - $base)/3000.0}]
+    set n [meas::read_wrdata [run_file ${tag}_spec.txt] 1]
+    return [meas::enc [dict get $n x] [dict get $n y1] $gain]
+}
+post_main {
+    foreach {sweep pts chosen} {tau {0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4} 1.0 w {60 70 80 90 100 110 120 130 140} 100} {
+        set best {}; set at {}
+        foreach x $pts {
+            set e [enc_point nopt_${sweep}_$x]
+            puts [format "# %s %s: ENC %.2f e-" $sweep $x $e]
+            if {$best eq "" || $e < $best} { set best $e; set at $x }
+            if {$x == $chosen} { set ec $e }
+        }
+        if {![info exists ec]} { error "noise_opt: the chosen point is not in the $sweep sweep" }
+        set name [expr {$sweep eq "tau" ? "tau" : "width"}]
+        meas::figure ${name}_ratio [expr {$ec/$best}]
+        meas::figure ${name}_best_at $at
+        unset ec
+    }
+}

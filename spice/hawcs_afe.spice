@@ -1,0 +1,19 @@
+* hawcs_afe: the channel's analog front end, every analog block on transistors: bias, core (charge
+* amplifier, reset and pole-zero pair, shaper), test charge, discriminator and threshold DAC.
+* Its digital inputs (TP, T4..T0) come from the logic's kit cells; HIT goes to the logic.
+* One estimated wire-load capacitor per net between blocks (IN's inside the core, to VDD).
+* win and tau reach the core for the .noise sweeps of bench noise_opt.
+.subckt hawcs_afe VDD VSS IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL win=100 tau=1
+xbias VDD VSS VBP VBN VCP VCN VBL hawcs_bias
+xcore VDD VSS IN SHO VBL VBP VBN VCP VCN hawcs_core win=win tau=tau
+xinj  VDD VSS IN VCAL TP hawcs_inj
+xdisc VDD VSS SHO VTHL VBN VBP HIT hawcs_disc
+xtdac VDD VSS ITHR VBL VBN VBP T4 T3 T2 T1 T0 VTHL hawcs_tdac
+cw_vbp  VBP  VDD 40f
+cw_vbn  VBN  VSS 40f
+cw_vcp  VCP  VDD 20f
+cw_vcn  VCN  VSS 20f
+cw_vbl  VBL  VDD 20f
+cw_vthl VTHL VSS 20f
+cw_hit  HIT  VSS 10f
+.ends hawcs_afe

@@ -1,0 +1,88 @@
+# Known-answer tests of benches/meas/hawcs_meas.tcl
+set here [file dirname [file normalize [info script]]]
+source [file join $here testlib.tcl]
+source [file join $here .. benches meas hawcs_meas.tcl]
+set pi [expr {acos(-1)}]
+
+# --- integrate_psd / enc: white 10 nV/rtHz over 1 Hz..1 MHz is 1e-16*(1e6-1) V^2; 1/f: K ln(f2/f1)
+set f {}; set w {}; set p {}
+for {set k 0} {$k <= 60} {incr k} { set fk [expr {pow(10, $k/10.0)}]; lappend f $fk; lappend w 1e-8; lappend p [expr {sqrt(1e-14/$fk)}] }
+near "integrate white" [meas::integrate_psd $f $w] [expr {1e-16*(1e6-1)}] 1e-6
+near "integrate 1/f" [meas::integrate_psd $f $p] [expr {1e-14*log(1e6)}] 1e-6
+near "enc = rms/gain" [meas::enc $f $w 2e-5] [expr {sqrt(1e-16*(1e6-1))/2e-5}] 1e-6
+check "enc catches a factor of 2 in density" [expr {abs([meas::enc $f [lmap v $w {expr {2*$v}}] 2e-5]/[meas::enc $f $w 2e-5] - 2.0) < 1e-9}]
+fails "enc rejects a zero gain" { meas::enc $f $w 0 }
+fails "integrate rejects a garbled density" { meas::integrate_psd $f [lreplace $w 3 3 abc] }
+fails "integrate rejects unequal lengths" { meas::integrate_psd $f [lrange $w 1 end] }
+fails "integrate rejects a frequency out of order" { meas::integrate_psd [lreplace $f 2 2 1e9] $w }
+
+# --- peak / peaking_time: CR-RC (t/tau) exp(1 - t/tau) after t0, tau = 0.9 us, coarse 37 ns grid
+set tau 0.9e-6; set t0 5e-6; set tt {}; set yy {}
+for {set k 0} {$k < 400} {incr k} {
+    set tk [expr {$k*37e-9}]; lappend tt $tk
+    set x [expr {($tk-$t0)/$tau}]
+    lappend yy [expr {$x > 0 ? 0.07*$x*exp(1-$x) + 1.1 : 1.1}]
+}
+lassign [meas::peak $tt $yy $t0 1] tp yp
+near "peak time of a CR-RC" $tp [expr {$t0+$tau}] 2e-3
+near "peak height of a CR-RC" $yp 1.17 1e-4
+near "peaking time" [meas::peaking_time $tt $yy $t0 4e-6 14e-6] $tau 1e-2
+set neg [lmap v $yy {expr {2.2 - $v}}]
+fails "peaking time rejects a pulse of the wrong sign" { meas::peaking_time $tt $neg $t0 4e-6 14e-6 }
+fails "peak rejects an empty window" { meas::peak $tt $yy 20 21 }
+
+# --- inl_pct: q = {1,2,3}, the middle peak raised by d: LS residual 2d/3, full scale 3 -> 200 d/9 %
+set d 0.09
+near "inl of one raised point" [meas::inl_pct {1 2 3} [list 1 [expr {2+$d}] 3]] [expr {200.0*$d/9}] 1e-9
+near "inl in the other order" [meas::inl_pct {3 2 1} [list 3 [expr {2+$d}] 1]] [expr {200.0*$d/9}] 1e-9
+near "inl of a line is 0" [expr {[meas::inl_pct {500 1000 2000 6000} {0.5 1.0 2.0 6.0}] + 1.0}] 1.0 1e-12
+set q {500 1000 2000 3000 4000 5000 6000}
+near "inl: worst point picked, low end" [meas::inl_pct $q {0.52 1 2 3 4 5 6}] [meas::inl_pct [lreverse $q] [lreverse {0.52 1 2 3 4 5 6}]] 1e-12
+check "inl: a larger error gives a larger figure" [expr {[meas::inl_pct $q {0.6 1 2 3 4 5 6}] > [meas::inl_pct $q {0.52 1 2 3 4 5 6}]}]
+fails "inl rejects a garbled peak" { meas::inl_pct {1 2 3} {1 x 3} }
+fails "inl rejects unequal lists" { meas::inl_pct {1 2 3} {1 2} }
+
+# --- disturbance: d steps by +1 mV and -0.5 mV after the reference; worst |change| 1 mV over 25 uV/e
+set t {}; set dd {}
+for {set k 0} {$k < 200} {incr k} { lappend t [expr {$k*0.1e-6}]; lappend dd [expr {$k < 100 ? -0.003 : (($k/5)%2 ? -0.002 : -0.0035)}] }
+near "disturbance" [meas::disturbance $t $dd 5e-6 10e-6 25e-6] [expr {1e-3/25e-6}] 1e-9
+fails "disturbance rejects a zero gain" { meas::disturbance $t $dd 5e-6 10e-6 0 }
+
+# --- phase_margin: T = A / ((1+s/p1)(1+s/p2)), A=1000, p1=1 kHz, p2=2 MHz; expected by bisection
+proc tmag {fr} { expr {1000.0/sqrt((1+pow($fr/1e3,2))*(1+pow($fr/2e6,2)))} }
+set lo 1e3; set hi 1e9
+for {set k 0} {$k < 200} {incr k} { set m [expr {sqrt($lo*$hi)}]; if {[tmag $m] > 1} { set lo $m } else { set hi $m } }
+set fc $lo
+set pm_want [expr {180.0 - (atan($fc/1e3) + atan($fc/2e6))*180/$pi}]
+set ff {}; set mg {}; set ph {}
+for {set k 0} {$k <= 600} {incr k} {
+    set fr [expr {pow(10, 2 + $k/100.0)}]; lappend ff $fr
+    lappend mg [expr {20*log10([tmag $fr])}]
+    set phv [expr {-(atan($fr/1e3) + atan($fr/2e6))*180/$pi}]
+    lappend ph [expr {$k % 7 == 3 ? $phv + 360 : $phv}]
+}
+lassign [meas::phase_margin $ff $mg $ph] fcx pm
+near "crossover" $fcx $fc 2e-3
+near "phase margin, wrapped phase" $pm $pm_want 1e-3
+fails "phase margin needs a crossing" { meas::phase_margin $ff [lmap v $mg {expr {$v + 200}}] $ph }
+
+# --- bits_value: MSB first
+check "bits 101 = 5" [expr {[meas::bits_value {1.8 0.01 1.79} 1.8] == 5}]
+check "bits order: 011 = 3, not 6" [expr {[meas::bits_value {0 1.8 1.8} 1.8] == 3}]
+check "64 from eight bits" [expr {[meas::bits_value {0 1.8 0 0 0 0 0 0} 1.8] == 64}]
+fails "a bit at mid-supply fails" { meas::bits_value {1.8 0.9 0} 1.8 }
+
+# --- mean: ramp 0..2 uA over 0..10 us, window 2..4 us -> 0.6 uA
+set t {}; set i {}
+for {set k 0} {$k <= 100} {incr k} { lappend t [expr {$k*0.1e-6}]; lappend i [expr {$k*0.02e-6}] }
+near "mean of a ramp" [meas::mean $t $i 2e-6 4e-6] 0.6e-6 1e-9
+fails "mean rejects a window outside" { meas::mean $t $i 2e-6 20e-6 }
+
+# --- read_wrdata
+set tmp [file join [file dirname [info script]] cases wrdata_sample.txt]
+set r [meas::read_wrdata $tmp 2]
+check "wrdata: two vectors read" [expr {[llength [dict get $r y2]] == 3 && [lindex [dict get $r y2] 2] == 6.0}]
+fails "wrdata: wrong vector count fails" { meas::read_wrdata $tmp 3 }
+fails "wrdata: missing file fails" { meas::read_wrdata [file join [file dirname $tmp] no_such_file.txt] }
+fails "wrdata: garbled file fails" { meas::read_wrdata [file join [file dirname $tmp] wrdata_garbled.txt] }
+done

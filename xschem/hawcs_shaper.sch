@@ -1,0 +1,433 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {hawcs_shaper: first-order CR-RC after pole-zero cancellation. Cpz (100 unit MIMs, N*Cf) and Mpz (in hawcs_rpz)
+go straight into A2's summing node SHI (review R1); A2 is a folded cascode whose input copies 4 of the CSA's
+25 input fingers at the same current density, so SHI sits at IN's voltage. Rsh||Csh is the CR, R2-C2 (to VDD)
+the RC; tau = 0.72 us each (tau parameter scales both resistors, for the .noise sweep). A2 has a follower
+output. The baseline holder returns current into SHI so that SHO rests at VBL (reviews R5, R6): it integrates
+SHO - VBL while SHO is below VBL + 12 mV, and, once SHO has stayed above that gate longer than any pulse
+(a leakage rise, power-up), the stuck timer re-enables it, so it slews back at its limited rate.} -40 -320 0 0 0.3 0.3 {}
+C {iopin.sym} -40 -315 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -40 -290 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -40 -265 0 0 {name=p3 lab=CSAO}
+C {iopin.sym} -40 -240 0 0 {name=p4 lab=SHI}
+C {ipin.sym} -40 -215 0 0 {name=p5 lab=SHG}
+C {opin.sym} -40 -190 0 0 {name=p6 lab=SHO}
+C {ipin.sym} -40 -165 0 0 {name=p7 lab=VBL}
+C {ipin.sym} -40 -140 0 0 {name=p8 lab=VBP}
+C {ipin.sym} -40 -115 0 0 {name=p9 lab=VBN}
+C {ipin.sym} -40 -90 0 0 {name=p10 lab=VCP}
+C {ipin.sym} -40 -65 0 0 {name=p11 lab=VCN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=lin W='win*4/25' nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=l_M1_S lab=VDD}
+C {lab_pin.sym} 220 130 0 1 {name=l_M1_D lab=X1}
+C {lab_pin.sym} 180 100 0 0 {name=l_M1_G lab=SHG}
+C {lab_pin.sym} 220 100 0 1 {name=l_M1_B lab=VDD}
+T {A2 input: 4 of the 25 CSA input fingers, same
+L, 1 uA (1/6.25 of the CSA current), same
+density: SHI - IN within 5 mV (review R1)} 260 60 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 70 0 1 {name=l_M2_S lab=X1}
+C {lab_pin.sym} 640 130 0 1 {name=l_M2_D lab=F}
+C {lab_pin.sym} 600 100 0 0 {name=l_M2_G lab=VCP}
+C {lab_pin.sym} 640 100 0 1 {name=l_M2_B lab=VDD}
+T {input cascode at the VCP density (review R4,
+as in the CSA)} 680 60 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=MPB L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 70 0 1 {name=l_MPB_S lab=VDD}
+C {lab_pin.sym} 1060 130 0 1 {name=l_MPB_D lab=ND}
+C {lab_pin.sym} 1020 100 0 0 {name=l_MPB_G lab=VBP}
+C {lab_pin.sym} 1060 100 0 1 {name=l_MPB_B lab=VDD}
+T {one bias unit for the sink mirror} 1100 60 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 100 0 0 {name=MD L=10 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 70 0 1 {name=l_MD_D lab=ND}
+C {lab_pin.sym} 1480 130 0 1 {name=l_MD_S lab=VSS}
+C {lab_pin.sym} 1440 100 0 0 {name=l_MD_G lab=ND}
+C {lab_pin.sym} 1480 100 0 1 {name=l_MD_B lab=VSS}
+T {sink mirror diode} 1520 60 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MS L=10 W=2.27 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 330 0 1 {name=l_MS_D lab=F}
+C {lab_pin.sym} 220 390 0 1 {name=l_MS_S lab=VSS}
+C {lab_pin.sym} 180 360 0 0 {name=l_MS_G lab=ND}
+C {lab_pin.sym} 220 360 0 1 {name=l_MS_B lab=VSS}
+T {fold sink, 1.25 uA; W sets the A2 current
+ratio to the CSA (checked at three corners)} 260 320 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 360 0 0 {name=M4 L=0.5 W=4.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 330 0 1 {name=l_M4_D lab=O}
+C {lab_pin.sym} 640 390 0 1 {name=l_M4_S lab=F}
+C {lab_pin.sym} 600 360 0 0 {name=l_M4_G lab=VCN}
+C {lab_pin.sym} 640 360 0 1 {name=l_M4_B lab=VSS}
+T {fold cascode, 0.25 uA} 680 320 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 360 0 0 {name=M5 L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 330 0 1 {name=l_M5_S lab=VDD}
+C {lab_pin.sym} 1060 390 0 1 {name=l_M5_D lab=Y}
+C {lab_pin.sym} 1020 360 0 0 {name=l_M5_G lab=VBP}
+C {lab_pin.sym} 1060 360 0 1 {name=l_M5_B lab=VDD}
+T {load, 0.25 uA} 1100 320 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 360 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 330 0 1 {name=l_M6_S lab=Y}
+C {lab_pin.sym} 1480 390 0 1 {name=l_M6_D lab=O}
+C {lab_pin.sym} 1440 360 0 0 {name=l_M6_G lab=VCP}
+C {lab_pin.sym} 1480 360 0 1 {name=l_M6_B lab=VDD}
+T {load cascode (O stays low here: A2O rests at
+VBL)} 1520 320 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 620 0 0 {name=CC2 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 590 0 0 {name=l_CC2_c0 lab=O}
+C {lab_pin.sym} 200 650 0 0 {name=l_CC2_c1 lab=VDD}
+T {0.2 pF to VDD: A2 loop phase margin above 80
+degrees} 260 580 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 620 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 590 0 1 {name=l_M7_S lab=A2O}
+C {lab_pin.sym} 640 650 0 1 {name=l_M7_D lab=VSS}
+C {lab_pin.sym} 600 620 0 0 {name=l_M7_G lab=O}
+C {lab_pin.sym} 640 620 0 1 {name=l_M7_B lab=A2O}
+T {follower, 1 uA, own well: drives Rsh||Csh and
+R2 inside the loop} 680 580 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 620 0 0 {name=M8 L=4 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 590 0 1 {name=l_M8_S lab=VDD}
+C {lab_pin.sym} 1060 650 0 1 {name=l_M8_D lab=A2O}
+C {lab_pin.sym} 1020 620 0 0 {name=l_M8_G lab=VBP}
+C {lab_pin.sym} 1060 620 0 1 {name=l_M8_B lab=VDD}
+T {follower bias, 2 units = 1 uA} 1100 580 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 620 0 0 {name=CPZ[99:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 590 0 0 {name=l_CPZ_99_0__c0 lab=SHI}
+C {lab_pin.sym} 1460 650 0 0 {name=l_CPZ_99_0__c1 lab=CSAO}
+T {Cpz = 100 copies of the 3x3 Cf unit (N*Cf,
+1.85 pF), straight into SHI; top plates on SHI} 1520 580 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 880 0 0 {name=CSH model=cap_mim_m3_1 W=11.18 L=11.18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 850 0 0 {name=l_CSH_c0 lab=SHI}
+C {lab_pin.sym} 200 910 0 0 {name=l_CSH_c1 lab=A2O}
+T {Csh 0.256 pF: gain N*Q/Csh, 23 uV per electron
+at SHO} 260 840 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='2814*tau' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 850 0 0 {name=l_RSH_P lab=A2O}
+C {lab_pin.sym} 620 910 0 0 {name=l_RSH_M lab=SHI}
+C {lab_pin.sym} 600 880 0 0 {name=l_RSH_B lab=VDD}
+T {Rsh 2.8 MOhm (995 Ohm per um at W=0.35):
+Rsh*Csh = 0.72 us; body on the VDD n-well
+shield} 680 840 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='1407*tau' model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 850 0 0 {name=l_R2_P lab=A2O}
+C {lab_pin.sym} 1040 910 0 0 {name=l_R2_M lab=SHO}
+C {lab_pin.sym} 1020 880 0 0 {name=l_R2_B lab=VDD}
+T {R2 1.4 MOhm} 1100 840 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 880 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 850 0 0 {name=l_C2_c0 lab=SHO}
+C {lab_pin.sym} 1460 910 0 0 {name=l_C2_c1 lab=VDD}
+T {C2 0.5 pF to VDD: R2*C2 = 0.72 us; SHO rides
+VDD} 1520 840 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1140 0 0 {name=MH L=20 W=0.6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1110 0 1 {name=l_MH_S lab=VDD}
+C {lab_pin.sym} 220 1170 0 1 {name=l_MH_D lab=SHI}
+C {lab_pin.sym} 180 1140 0 0 {name=l_MH_G lab=VH}
+C {lab_pin.sym} 220 1140 0 1 {name=l_MH_B lab=VDD}
+T {holder output: long lvt PMOS, 0 to 400 nA into
+SHI (about 150 nA at tt: N*IL plus (SHI -
+VBL)/Rsh, review R6)} 260 1100 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1140 0 0 {name=CH L=20 W=60 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 1110 0 1 {name=l_CH_S lab=VDD}
+C {lab_pin.sym} 640 1170 0 1 {name=l_CH_D lab=VDD}
+C {lab_pin.sym} 600 1140 0 0 {name=l_CH_G lab=VH}
+C {lab_pin.sym} 640 1140 0 1 {name=l_CH_B lab=VDD}
+T {about 10 pF MOS capacitor from VH to VDD:
+holds the holder current, and it rides VDD} 680 1100 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1140 0 0 {name=HN1 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1110 0 1 {name=l_HN1_D lab=HA}
+C {lab_pin.sym} 1060 1170 0 1 {name=l_HN1_S lab=VSS}
+C {lab_pin.sym} 1020 1140 0 0 {name=l_HN1_G lab=VBN}
+C {lab_pin.sym} 1060 1140 0 1 {name=l_HN1_B lab=VSS}
+T {divider: about 26 nA} 1100 1100 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1140 0 0 {name=HP1 L=0.5 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1110 0 1 {name=l_HP1_S lab=VDD}
+C {lab_pin.sym} 1480 1170 0 1 {name=l_HP1_D lab=HA}
+C {lab_pin.sym} 1440 1140 0 0 {name=l_HP1_G lab=HA}
+C {lab_pin.sym} 1480 1140 0 1 {name=l_HP1_B lab=VDD}
+T {wide diode of the divider} 1520 1100 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=HP3 L=20 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 1 {name=l_HP3_S lab=VDD}
+C {lab_pin.sym} 220 1430 0 1 {name=l_HP3_D lab=HA2}
+C {lab_pin.sym} 180 1400 0 0 {name=l_HP3_G lab=HA}
+C {lab_pin.sym} 220 1400 0 1 {name=l_HP3_B lab=VDD}
+T {about 1.5 nA} 260 1360 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=HN3 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1370 0 1 {name=l_HN3_D lab=HA2}
+C {lab_pin.sym} 640 1430 0 1 {name=l_HN3_S lab=VSS}
+C {lab_pin.sym} 600 1400 0 0 {name=l_HN3_G lab=HA2}
+C {lab_pin.sym} 640 1400 0 1 {name=l_HN3_B lab=VSS}
+T {diode} 680 1360 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=HNT L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1370 0 1 {name=l_HNT_D lab=HT}
+C {lab_pin.sym} 1060 1430 0 1 {name=l_HNT_S lab=VSS}
+C {lab_pin.sym} 1020 1400 0 0 {name=l_HNT_G lab=HA2}
+C {lab_pin.sym} 1060 1400 0 1 {name=l_HNT_B lab=VSS}
+T {integrator tail, 1 to 2 nA} 1100 1360 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1400 0 0 {name=HNE L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1370 0 1 {name=l_HNE_D lab=HTE}
+C {lab_pin.sym} 1480 1430 0 1 {name=l_HNE_S lab=HT}
+C {lab_pin.sym} 1440 1400 0 0 {name=l_HNE_G lab=EN}
+C {lab_pin.sym} 1480 1400 0 1 {name=l_HNE_B lab=VSS}
+T {enable: the tail is cut while SHO is above the
+gate (a pulse), unless the stuck timer has run
+out} 1520 1360 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1660 0 0 {name=HMA L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1630 0 1 {name=l_HMA_D lab=HOA}
+C {lab_pin.sym} 220 1690 0 1 {name=l_HMA_S lab=HTE}
+C {lab_pin.sym} 180 1660 0 0 {name=l_HMA_G lab=SHO}
+C {lab_pin.sym} 220 1660 0 1 {name=l_HMA_B lab=VSS}
+T {integrator pair, SHO side} 260 1620 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1660 0 0 {name=HMB L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1630 0 1 {name=l_HMB_D lab=HOB}
+C {lab_pin.sym} 640 1690 0 1 {name=l_HMB_S lab=HTE}
+C {lab_pin.sym} 600 1660 0 0 {name=l_HMB_G lab=VBL}
+C {lab_pin.sym} 640 1660 0 1 {name=l_HMB_B lab=VSS}
+T {integrator pair, VBL side} 680 1620 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1660 0 0 {name=HLA L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1630 0 1 {name=l_HLA_S lab=VDD}
+C {lab_pin.sym} 1060 1690 0 1 {name=l_HLA_D lab=HOA}
+C {lab_pin.sym} 1020 1660 0 0 {name=l_HLA_G lab=HOA}
+C {lab_pin.sym} 1060 1660 0 1 {name=l_HLA_B lab=VDD}
+T {regular-Vt loads, L=20: they leak little at 70
+C, and VBL leaves them room} 1100 1620 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1660 0 0 {name=HLB L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1630 0 1 {name=l_HLB_S lab=VDD}
+C {lab_pin.sym} 1480 1690 0 1 {name=l_HLB_D lab=HOB}
+C {lab_pin.sym} 1440 1660 0 0 {name=l_HLB_G lab=HOB}
+C {lab_pin.sym} 1480 1660 0 1 {name=l_HLB_B lab=VDD}
+T {load, VBL side} 1520 1620 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=HLA2 L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1890 0 1 {name=l_HLA2_S lab=VDD}
+C {lab_pin.sym} 220 1950 0 1 {name=l_HLA2_D lab=HOC}
+C {lab_pin.sym} 180 1920 0 0 {name=l_HLA2_G lab=HOA}
+C {lab_pin.sym} 220 1920 0 1 {name=l_HLA2_B lab=VDD}
+T {SHO side mirrored down} 260 1880 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1920 0 0 {name=HNC L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1890 0 1 {name=l_HNC_D lab=HOC}
+C {lab_pin.sym} 640 1950 0 1 {name=l_HNC_S lab=VSS}
+C {lab_pin.sym} 600 1920 0 0 {name=l_HNC_G lab=HOC}
+C {lab_pin.sym} 640 1920 0 1 {name=l_HNC_B lab=VSS}
+T {NMOS mirror diode} 680 1880 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1920 0 0 {name=HNO L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1890 0 1 {name=l_HNO_D lab=VH}
+C {lab_pin.sym} 1060 1950 0 1 {name=l_HNO_S lab=VSS}
+C {lab_pin.sym} 1020 1920 0 0 {name=l_HNO_G lab=HOC}
+C {lab_pin.sym} 1060 1920 0 1 {name=l_HNO_B lab=VSS}
+T {sinks from VH when SHO is above VBL: more
+holder current, A2O and SHO go down} 1100 1880 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1920 0 0 {name=HPO L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1890 0 1 {name=l_HPO_S lab=VDD}
+C {lab_pin.sym} 1480 1950 0 1 {name=l_HPO_D lab=VH}
+C {lab_pin.sym} 1440 1920 0 0 {name=l_HPO_G lab=HOB}
+C {lab_pin.sym} 1480 1920 0 1 {name=l_HPO_B lab=VDD}
+T {sources into VH when SHO is below VBL} 1520 1880 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2180 0 0 {name=GNT L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2150 0 1 {name=l_GNT_D lab=GT}
+C {lab_pin.sym} 220 2210 0 1 {name=l_GNT_S lab=VSS}
+C {lab_pin.sym} 180 2180 0 0 {name=l_GNT_G lab=VBN}
+C {lab_pin.sym} 220 2180 0 1 {name=l_GNT_B lab=VSS}
+T {gate comparator tail, about 26 nA} 260 2140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2180 0 0 {name=GM1 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2150 0 1 {name=l_GM1_D lab=GC}
+C {lab_pin.sym} 640 2210 0 1 {name=l_GM1_S lab=GT}
+C {lab_pin.sym} 600 2180 0 0 {name=l_GM1_G lab=SHO}
+C {lab_pin.sym} 640 2180 0 1 {name=l_GM1_B lab=VSS}
+T {gate pair, SHO side} 680 2140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2180 0 0 {name=GM2 L=2 W=2.8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2150 0 1 {name=l_GM2_D lab=GD}
+C {lab_pin.sym} 1060 2210 0 1 {name=l_GM2_S lab=GT}
+C {lab_pin.sym} 1020 2180 0 0 {name=l_GM2_G lab=VBL}
+C {lab_pin.sym} 1060 2180 0 1 {name=l_GM2_B lab=VSS}
+T {VBL side 1.4 times wider: the gate trips at
+SHO = VBL + nUT ln 1.4, about 12 mV} 1100 2140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2180 0 0 {name=GL1 L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 2150 0 1 {name=l_GL1_S lab=VDD}
+C {lab_pin.sym} 1480 2210 0 1 {name=l_GL1_D lab=GC}
+C {lab_pin.sym} 1440 2180 0 0 {name=l_GL1_G lab=GD}
+C {lab_pin.sym} 1480 2180 0 1 {name=l_GL1_B lab=VDD}
+T {mirror output} 1520 2140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2440 0 0 {name=GL2 L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2410 0 1 {name=l_GL2_S lab=VDD}
+C {lab_pin.sym} 220 2470 0 1 {name=l_GL2_D lab=GD}
+C {lab_pin.sym} 180 2440 0 0 {name=l_GL2_G lab=GD}
+C {lab_pin.sym} 220 2440 0 1 {name=l_GL2_B lab=VDD}
+T {mirror diode} 260 2400 0 0 0.16 0.16 {}
+C {sky130_stdcells/inv_1.sym} 620 2440 0 0 {name=XGI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 580 2440 0 0 {name=l_GI1_A lab=GC}
+C {lab_pin.sym} 660 2440 0 1 {name=l_GI1_Y lab=G}
+T {G high: SHO above the gate} 680 2400 0 0 0.16 0.16 {}
+C {sky130_stdcells/inv_1.sym} 1040 2440 0 0 {name=XGI2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1000 2440 0 0 {name=l_GI2_A lab=G}
+C {lab_pin.sym} 1080 2440 0 1 {name=l_GI2_Y lab=GB}
+T {GB, its complement} 1100 2400 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 2440 0 0 {name=TP1 L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2410 0 1 {name=l_TP1_S lab=VDD}
+C {lab_pin.sym} 1480 2470 0 1 {name=l_TP1_D lab=TS}
+C {lab_pin.sym} 1440 2440 0 0 {name=l_TP1_G lab=HA}
+C {lab_pin.sym} 1480 2440 0 1 {name=l_TP1_B lab=VDD}
+T {timer charge current, a few nA} 1520 2400 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2700 0 0 {name=TP2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2670 0 1 {name=l_TP2_S lab=TS}
+C {lab_pin.sym} 220 2730 0 1 {name=l_TP2_D lab=T}
+C {lab_pin.sym} 180 2700 0 0 {name=l_TP2_G lab=GB}
+C {lab_pin.sym} 220 2700 0 1 {name=l_TP2_B lab=VDD}
+T {charges T while G is high} 260 2660 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2700 0 0 {name=TN1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2670 0 1 {name=l_TN1_D lab=T}
+C {lab_pin.sym} 640 2730 0 1 {name=l_TN1_S lab=VSS}
+C {lab_pin.sym} 600 2700 0 0 {name=l_TN1_G lab=GB}
+C {lab_pin.sym} 640 2700 0 1 {name=l_TN1_B lab=VSS}
+T {empties T as soon as SHO is back under the
+gate} 680 2660 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 2700 0 0 {name=CT model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 2670 0 0 {name=l_CT_c0 lab=T}
+C {lab_pin.sym} 1040 2730 0 0 {name=l_CT_c1 lab=VSS}
+T {0.2 pF: the inverter trips after tens of us
+above the gate, longer than any pulse} 1100 2660 0 0 0.16 0.16 {}
+C {sky130_stdcells/inv_1.sym} 1460 2700 0 0 {name=XTI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1420 2700 0 0 {name=l_TI1_A lab=T}
+C {lab_pin.sym} 1500 2700 0 1 {name=l_TI1_Y lab=STB}
+T {STB low: stuck above the gate} 1520 2660 0 0 0.16 0.16 {}
+C {sky130_stdcells/nand2_1.sym} 200 2960 0 0 {name=XTNA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 140 2940 0 0 {name=l_TNA_A lab=G}
+C {lab_pin.sym} 140 2980 0 0 {name=l_TNA_B lab=STB}
+C {lab_pin.sym} 260 2960 0 1 {name=l_TNA_Y lab=EN}
+T {EN = not G, or stuck} 260 2920 0 0 0.16 0.16 {}

@@ -4,12 +4,13 @@
 #   make channel    the whole channel at typical (function bench, one corner)
 #   make signoff    signoff run signoff/hawcs.toml (every bench, every corner)
 #   make check      all of the above, as CI runs it
+#   make plots      the datasheet's plots (docs/img) from the last signoff run's records
 
 CELLS   := hawcs_csa hawcs_rpz hawcs_shaper hawcs_inj hawcs_disc hawcs_tdac hawcs_bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist logic synth test channel signoff check clean
+.PHONY: all netlist logic synth test channel signoff check plots clean
 
 all: netlist logic synth
 
@@ -38,7 +39,12 @@ channel: all
 	signoff sim signoff/hawcs.toml function --corner tt
 
 signoff: all
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
 	signoff run signoff/hawcs.toml
+
+plots:
+	tclsh scripts/plot.tcl build/signoff/hawcs/spec docs/img
 
 check: test signoff
 

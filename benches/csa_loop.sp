@@ -31,10 +31,10 @@ vcal VCAL 0 {vdd}
 vx   M X dc 0
 vinj M Y dc 0 ac 0
 iinj 0 M dc 0 ac 0
+* the discriminator is SHO's load here: its output HIT is held at its idle state (0), so that the operating
+* point need not solve the hysteresis latch, which Newton and its stepping cannot pass at ff_hot
+vhold HIT 0 0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 op
 alter vinj ac = 1
 ac dec 20 100 1g

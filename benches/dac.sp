@@ -32,10 +32,10 @@ xb1 B1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
 xb2 B2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
 xb3 B3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
 xb4 B4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+* HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+.ic v(hit)=0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 tran 20n 340u
 wrdata dac_pulse.txt v(sho)
 let d = v(vthl) - v(xafe.vbl)

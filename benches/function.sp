@@ -35,10 +35,10 @@ vti3 TI3 0 0
 vti2 TI2 0 0
 vti1 TI1 0 0
 vti0 TI0 0 0
+* HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+.ic v(xch.hit)=0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 tran 20n 1.51m
 let n = length(v(c0)) - 1
 let bits = vector(14)
@@ -56,6 +56,9 @@ let bits[10] = v(t2)[n]
 let bits[11] = v(t1)[n]
 let bits[12] = v(t0)[n]
 let bits[13] = v(busy)[n]
+* a plot of its own, so that wrdata writes the 14 values and not the time axis
+setplot new
+let bits = tran1.bits
 wrdata fn_bits.txt bits
 .endc
 .end

@@ -14,12 +14,12 @@ iramp 0 IN pwl(0 0 10m 0 110m 0.35n)
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
+* HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+.ic v(hit)=0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 tran 10u 150m
-let e = v(sho) - v(xafe.vbl)
-wrdata holder_ramp.txt e
+let err = v(sho) - v(xafe.vbl)
+wrdata holder_ramp.txt err
 .endc
 .end

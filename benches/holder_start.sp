@@ -14,12 +14,12 @@ ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
 .ic v(xafe.xcore.xsh.vh)={vdd}
+* HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+.ic v(hit)=0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
-tran 5u 60m
-let e = v(sho) - v(xafe.vbl)
-wrdata holder_start.txt e
+tran 10u 120m
+let err = v(sho) - v(xafe.vbl)
+wrdata holder_start.txt err
 .endc
 .end

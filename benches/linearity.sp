@@ -18,10 +18,10 @@ iq 0 IN pwl(0 0 5u 0 5.0005u {500*qe/10n} 5.0095u {500*qe/10n} 5.01u 0
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
+* HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+.ic v(hit)=0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 tran 10n 175u
 wrdata lin_sho.txt v(sho)
 .endc

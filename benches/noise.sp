@@ -13,10 +13,10 @@ iq 0 IN pulse(0 {q*1.602e-19/10n} 5u 0.5n 0.5n 9.5n 1)
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 dc {vdd} ac 0
+* the discriminator is SHO's load here: its output HIT is held at its idle state (0), so that the operating
+* point need not solve the hysteresis latch, which Newton and its stepping cannot pass at ff_hot
+vhold HIT 0 0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 tran 5n 20u
 wrdata noise_pulse.txt v(sho)
 noise v(sho) vcal dec 20 100 100meg

@@ -15,17 +15,18 @@ iq 0 IN pulse(0 {q*1.602e-19/10n} 5u 0.5n 0.5n 9.5n 1)
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 dc {vdd} ac 0
+* the discriminator is SHO's load here: its output HIT is held at its idle state (0), so that the operating
+* point need not solve the hysteresis latch, which Newton and its stepping cannot pass at ff_hot
+vhold HIT 0 0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 foreach tv 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   alterparam tau_b=$tv
   reset
   tran 5n 20u
   wrdata nopt_tau_{$tv}_pulse.txt v(sho)
   noise v(sho) vcal dec 20 100 100meg
-  setplot noise1
+  * the spectrum is the plot before the integrated noise's: this run's, not the first run's
+  setplot previous
   wrdata nopt_tau_{$tv}_spec.txt onoise_spectrum
 end
 alterparam tau_b=1
@@ -35,7 +36,8 @@ foreach wv 60 70 80 90 100 110 120 130 140
   tran 5n 20u
   wrdata nopt_w_{$wv}_pulse.txt v(sho)
   noise v(sho) vcal dec 20 100 100meg
-  setplot noise1
+  * the spectrum is the plot before the integrated noise's: this run's, not the first run's
+  setplot previous
   wrdata nopt_w_{$wv}_spec.txt onoise_spectrum
 end
 .endc

@@ -17,10 +17,10 @@ ccal VCAL 0 1n
 * replica of Rsh (same geometry), to turn Rsh's voltage into the holder's current
 xrrep RA 0 0 sky130_fd_pr__res_high_po W=0.35 L=2814 mult=1
 vrrep RA 0 1
+* the discriminator is SHO's load here: its output HIT is held at its idle state (0), so that the operating
+* point need not solve the hysteresis latch, which Newton and its stepping cannot pass at ff_hot
+vhold HIT 0 0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 op
 let vin  = v(in)
 let vshi = v(xafe.xcore.shi)
@@ -34,8 +34,9 @@ let sho_vbl_mv = 1000*(v(sho) - v(xafe.vbl))
 let vthl_mv = 1000*(v(vthl) - v(xafe.vbl))
 let idd_ua = -1e6*i(vdd)
 let vgf = v(xafe.xcore.xrpz.vgf)
+let ihold_na = 1e9*i(vhold)
 * an operating point that is not the channel's own (a failed solve or a latched state) prints no figures
-if abs(sho_vbl_mv) < 30 & vsd_mv > 5 & vsd_mv < 150 & idd_ua > 12 & idd_ua < 45 & vthl_mv > 10 & vthl_mv < 80
+if abs(ihold_na) < 100 & abs(sho_vbl_mv) < 30 & vsd_mv > 5 & vsd_mv < 150 & idd_ua > 12 & idd_ua < 45 & vthl_mv > 10 & vthl_mv < 80
   echo "shi_in_mv = $&shi_in_mv"
   echo "holder_na = $&holder_na"
   echo "vsd_mv = $&vsd_mv"
@@ -44,7 +45,7 @@ if abs(sho_vbl_mv) < 30 & vsd_mv > 5 & vsd_mv < 150 & idd_ua > 12 & idd_ua < 45 
   echo "idd_ua = $&idd_ua"
   echo "vgf_v = $&vgf"
 else
-  echo "op: not the channel's operating point: sho-vbl $&sho_vbl_mv mV, vsd $&vsd_mv mV, idd $&idd_ua uA"
+  echo "op: not the channel's operating point: sho-vbl $&sho_vbl_mv mV, vsd $&vsd_mv mV, idd $&idd_ua uA, HIT hold $&ihold_na nA"
 end
 .endc
 .end

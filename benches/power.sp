@@ -30,10 +30,10 @@ vti3 TI3 0 0
 vti2 TI2 0 0
 vti1 TI1 0 0
 vti0 TI0 0 0
+* HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+.ic v(xch.hit)=0
 .control
-* the channel has slow loops (VGF, holder, bias filters): if Newton and its stepping fail, a 50 ms
-* transient settles the operating point (the deck checks the state it reaches)
-optran 1 1 1 10u 50m 0
 tran 10n 41u
 let idd = -i(vdd)
 wrdata power_idd.txt idd
@@ -47,6 +47,9 @@ let bits[4] = v(c3)[n]
 let bits[5] = v(c2)[n]
 let bits[6] = v(c1)[n]
 let bits[7] = v(c0)[n]
+* a plot of its own, so that wrdata writes the 8 values and not the time axis
+setplot new
+let bits = tran1.bits
 wrdata power_bits.txt bits
 .endc
 .end

@@ -2,14 +2,14 @@
 # HAWCS trim bench (a command bench: one mismatch sample a run). In this sample's netlist and models
 # ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the whole channel with its logic in d_cosim:
 #   1. a trim search with VCAL set for 1500 e-; the code found, and the test plate's swing (review R7);
-#   2. the 50% point of the threshold, by bisection of the strip's charge: each trial loads the code with
-#      TRIM_LOAD, enables, injects one pulse and reads COUNT (0 or 1); transients are noiseless, so the
-#      50% point is where the count changes;
+#   2. the 50% point of the threshold, by bisection of the strip's charge to 8 e-: each trial loads the
+#      code with TRIM_LOAD, enables, injects one pulse and reads COUNT (0 or 1); transients are noiseless,
+#      so the 50% point is where the count changes;
 #   3. the same at the mid code 16, before trim.
 # Every trial deck has the same devices (only .param values change), so all runs see the same sample.
 # Prints thr_trimmed_e, thr_untrimmed_e, trim_code, plate_swing_mv. Exits 1 if any run fails.
 proc die {msg} { puts stderr "trim: $msg"; exit 1 }
-foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
     if {![info exists ::env($v)] || $::env($v) eq ""} { die "$v is not set" }
 }
 set root [pwd]
@@ -24,12 +24,14 @@ set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1\nset ng
 proc write_deck {name mode code q} {
     global root dir vvp
     lassign [list [expr {($code>>4)&1}] [expr {($code>>3)&1}] [expr {($code>>2)&1}] [expr {($code>>1)&1}] [expr {$code&1}]] b4 b3 b2 b1 b0
-    set tstop [expr {$mode eq "search" ? "0.83m" : "32u"}]
+    set tstop [expr {$mode eq "search" ? "0.85m" : "32u"}]
     set fh [open [file join $dir $name.sp] w]
     puts $fh "* HAWCS trim bench: $mode run (code $code, $q e-)"
     puts $fh ".include $::env(SIGNOFF_HEADER)"
     puts $fh ".include $::env(SIGNOFF_NETLIST)"
-    foreach f {spice/hawcs_core.spice spice/hawcs_afe.spice spice/hawcs_channel.spice benches/cosim/hawcs_logic_cosim.spice benches/lib/sensor.spice} {
+    # the kit's cells for the logic view's output buffers (the netlist holds those of the front end)
+    puts $fh ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+    foreach f {spice/hawcs_channel.spice benches/cosim/hawcs_logic_cosim.spice benches/lib/sensor.spice} {
         puts $fh ".include [file join $root $f]"
     }
     puts $fh ".model hawcs_lg d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
@@ -60,11 +62,15 @@ vti3 TI3 0 {vdd*b3}
 vti2 TI2 0 {vdd*b2}
 vti1 TI1 0 {vdd*b1}
 vti0 TI0 0 {vdd*b0}}
+    # HIT held at its idle state (0) while the operating point is solved, released at t = 0 (the
+    # hysteresis latch stops Newton at ff_hot; docs/design-notes.md)
+    puts $fh ".ic v(xch.hit)=0"
     puts $fh ".control\ntran 20n $tstop"
     puts $fh "let n = length(v(c0)) - 1\nlet bits = vector(14)"
     set k 0
     foreach nd {c7 c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 busy} { puts $fh "let bits\[$k\] = v($nd)\[n\]"; incr k }
-    puts $fh "wrdata ${name}_bits.txt bits"
+    # a plot of its own, so that wrdata writes the 14 values and not the time axis
+    puts $fh "setplot new\nlet bits = tran1.bits\nwrdata ${name}_bits.txt bits\nsetplot tran1"
     if {$mode eq "search"} { puts $fh "wrdata ${name}_plate.txt v(xch.xafe.xinj.plate)" }
     puts $fh ".endc\n.end"
     close $fh
@@ -97,10 +103,18 @@ proc counts {code q} {
     if {$c > 1} { die "one pulse of $q e- counted $c times (code $code)" }
     return $c
 }
+# The bracket starts at 1500 +- 512 e- (the aim of the search, and about 3 sigma of the untrimmed
+# spread); if the 50% point lies outside it, it opens to 200..4000 e-. A run at 200 e- that counts, or
+# one at 4000 e- that doesn't, gives that end as the figure.
 proc threshold {code} {
-    set lo 200.0; set hi 4000.0
-    if {[counts $code $lo]} { return $lo }
-    if {![counts $code $hi]} { return $hi }
+    set lo 988.0; set hi 2012.0
+    if {[counts $code $lo]} {
+        set hi $lo; set lo 200.0
+        if {[counts $code $lo]} { return $lo }
+    } elseif {![counts $code $hi]} {
+        set lo $hi; set hi 4000.0
+        if {![counts $code $hi]} { return $hi }
+    }
     while {$hi - $lo > 8.0} {
         set mid [expr {0.5*($lo+$hi)}]
         if {[counts $code $mid]} { set hi $mid } else { set lo $mid }

@@ -78,6 +78,12 @@ for {set k 0} {$k <= 100} {incr k} { lappend t [expr {$k*0.1e-6}]; lappend i [ex
 near "mean of a ramp" [meas::mean $t $i 2e-6 4e-6] 0.6e-6 1e-9
 fails "mean rejects a window outside" { meas::mean $t $i 2e-6 20e-6 }
 
+# --- figure: what signoff reads; a value that is no finite number fails
+fails "figure rejects a word" { meas::figure count none }
+fails "figure rejects inf" { meas::figure count inf }
+fails "figure rejects nan" { meas::figure count NaN }
+fails "figure rejects 2^2000 bits read as a number" { meas::figure count [expr {2.0**2000}] }
+
 # --- read_wrdata
 set tmp [file join [file dirname [info script]] cases wrdata_sample.txt]
 set r [meas::read_wrdata $tmp 2]

@@ -134,11 +134,12 @@ T {load, half a bias unit (0.25 uA); no cascode
 so O can rise to VDD-0.15 V at ff_hot (the lvt
 input puts IN there); 160 MOhm still gives 80
 dB} 1520 580 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 880 0 0 {name=CC model=cap_mim_m3_1 W=4.94 L=4.94 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 880 0 0 {name=CC model=cap_mim_m3_1 W=6.98 L=6.98 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 850 0 0 {name=l_CC_c0 lab=O}
 C {lab_pin.sym} 200 910 0 0 {name=l_CC_c1 lab=VDD}
-T {Cc 30 fF to VDD: dominant pole at O; to VDD so
-that O follows the supply} 260 840 0 0 0.16 0.16 {}
+T {Cc 100 fF to VDD: dominant pole at O; 30 and 50 fF
+oscillated at the ff_hot power-up (design notes);
+to VDD so that O follows the supply} 260 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 880 0 0 {name=M7 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -159,9 +160,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 1 {name=l_M8_S lab=VDD}
 C {lab_pin.sym} 1060 910 0 1 {name=l_M8_D lab=CSAO}
-C {lab_pin.sym} 1020 880 0 0 {name=l_M8_G lab=VBP}
+C {lab_pin.sym} 1020 880 0 0 {name=l_M8_G lab=VBPF}
 C {lab_pin.sym} 1060 880 0 1 {name=l_M8_B lab=VDD}
-T {follower bias, 8 units = 4 uA} 1100 840 0 0 0.16 0.16 {}
+T {follower bias, 8 units = 4 uA; its gate is a filtered copy of VBP:
+CSAO couples through its Cgd, and on the shared VBP that
+closed a loop through M5 (oscillation at ff_hot)} 1100 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 880 0 0 {name=CFB model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 850 0 0 {name=l_CFB_c0 lab=FB}
 C {lab_pin.sym} 1460 910 0 0 {name=l_CFB_c1 lab=CSAO}
@@ -190,3 +193,17 @@ C {lab_pin.sym} 640 1170 0 1 {name=l_CDC_D lab=VDD}
 C {lab_pin.sym} 600 1140 0 0 {name=l_CDC_G lab=VCP}
 C {lab_pin.sym} 640 1140 0 1 {name=l_CDC_B lab=VDD}
 T {about 0.8 pF on VCP to VDD} 680 1100 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1430 0 0 {name=RB8 W=0.35 L=503 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1400 0 1 {name=l_RB8_P lab=VBP}
+C {lab_pin.sym} 200 1460 0 1 {name=l_RB8_M lab=VBPF}
+C {lab_pin.sym} 180 1430 0 0 {name=l_RB8_B lab=VDD}
+T {500 kOhm with CB8: the follower bias gate filtered (2 us), isolated from VBP at the loop's frequencies} 260 1390 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1430 0 0 {name=CB8 L=15 W=15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1400 0 1 {name=l_CB8_S lab=VDD}
+C {lab_pin.sym} 640 1460 0 1 {name=l_CB8_D lab=VDD}
+C {lab_pin.sym} 600 1430 0 0 {name=l_CB8_G lab=VBPF}
+C {lab_pin.sym} 640 1430 0 1 {name=l_CB8_B lab=VDD}
+T {about 1.9 pF MOS capacitor, VBPF to VDD} 680 1390 0 0 0.16 0.16 {}

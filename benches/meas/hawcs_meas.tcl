@@ -204,5 +204,6 @@ proc meas::mean {t y t1 t2} {
 # Prints a figure as signoff reads it.
 proc meas::figure {name value} {
     if {![string is double -strict $value]} { error "figure $name: not a number: $value" }
+    if {$value != $value || abs($value) == Inf} { error "figure $name: not finite: $value" }
     puts [format "%s = %.6g" $name $value]
 }

@@ -1,5 +1,5 @@
 # holder_start: from zero holder current, the time after which |SHO - VBL| stays under 5 mV, and the
-# error at the end (60 ms).
+# error at the end (120 ms).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 post_main {
     set d [meas::read_wrdata [run_file holder_start.txt] 1]

@@ -9,5 +9,6 @@ post_main {
     meas::figure power_uw [expr {1e6*$i*$vdd}]
     meas::figure idd_ua [expr {1e6*$i}]
     set b [meas::read_wrdata [run_file power_bits.txt] 1]
+    if {[llength [dict get $b y1]] != 8} { error "power: [llength [dict get $b y1]] bits written, expected 8" }
     meas::figure count [meas::bits_value [dict get $b y1] $vdd]
 }

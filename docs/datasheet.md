@@ -1,0 +1,122 @@
+# HAWCS datasheet (first cut, schematic)
+
+One photon-counting channel for a p-on-n silicon strip (1.3 pF, 0.35 nA), 2 to 20 keV (552 to 5525 e-
+at 3.62 eV a pair), SKY130 (sky130A), 1.8 V devices only.
+
+Every figure here is from a **schematic** simulation: ngspice 45 with the sky130A combined models, the
+cells netlisted from xschem, junction areas on every device and estimated wire loads. Each names its
+bench; the runs are `signoff sim signoff/hawcs.toml BENCH --corner C` of 2026-12-23, and the sign-off
+run in CI (`make check`) repeats them. No figure is from an extracted layout, and the real-number model
+is not built yet. Transient devices in ngspice are silent: ENC is an estimate from `.noise`, and the
+trimmed threshold dispersion is a noiseless mismatch run.
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| supply VDD (analog and logic) | 1.71 to 1.89 V |
+| temperature | -20 to 70 C |
+| corners simulated | tt (1.8 V, 27 C); ss_cold (ss, 1.71 V, -20 C, high R and C); ff_hot (ff, 1.89 V, 70 C, low R and C) |
+| ITHR (sunk by the channel) | 200 nA nominal, linear to 500 nA |
+| VCAL | VDD - Q*e/Ctest; Ctest = 8.2 fF nominal, so 1500 e- is VDD - 29.3 mV |
+| CLK | 5 MHz nominal |
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| VDD, VSS | supply | one supply for analog and logic |
+| IN | analog in | strip input (holes flow in); its wiring is shielded to VDD |
+| ITHR | analog in | global threshold current |
+| VCAL | analog in | test level just below VDD |
+| CLK, RST_N | in | clock; asynchronous reset (TRIM to 16, COUNT to 0) |
+| EN | in | count enable; counting needs EN high and BUSY low; COUNT clears on EN's rising edge |
+| TRIM_START, TRIM_LOAD, TRIM_IN[4:0] | in | start the trim search; load a stored code |
+| COUNT[7:0], TRIM[4:0], BUSY | out | counter (saturates at 255), trim code, search running |
+| SHO, VTHL | analog out | monitors: shaper output and local threshold (high impedance) |
+
+## Electrical characteristics (schematic)
+
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| gain at SHO (uV/e-) | 23.1 | 20.1 | 25.9 | | pulse |
+| peaking time, 3000 e- (us) | 1.048 | 1.218 | 0.920 | 0.7 to 1.4 | pulse |
+| ENC, strip and its 2qIL on the input (e- rms) | 168.1 | 145.6 | 190.8 | 250; 170 at tt (stretch) | noise |
+| INL, 500 to 6000 e- (% FS) | 0.55 | 0.59 | 0.69 | 2 | linearity |
+| 6000 e- peak (mV) | 134.0 | 116.4 | 150.8 | | linearity |
+| threshold at trim code 16, ITHR 200 nA (e-) | 1505 | 1813 | 1251 | | dac |
+| trim range, code 0 to 31 (e-) | 1592 | 1804 | 1403 | | dac |
+| largest trim step (e-) | 51.4 | 58.4 | 45.4 | 100 | dac |
+| supply disturbance, 20 mVpp square at 1 MHz (e- peak) | 115.5 | 114.4 | 124.5 | 150 | supply |
+| count of 64 pulses of 3000 e- at 100 kHz after the search | 64 | FN_SS | FN_FF | 64 | function |
+| trim code found by the search (nominal sample) | 14 | 16 | 13 | | function |
+| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | 44.9 | | | 70 | power |
+| CSA loop phase margin (deg) / crossover (MHz) | 73.8 / 1.11 | 75.5 / 1.13 | 73.8 / 1.09 | 60 | csa_loop |
+| shaper loop phase margin (deg) / crossover (MHz) | 76.4 / 0.87 | 77.3 / 0.83 | 75.2 / 0.90 | 60 | shaper_loop |
+| bias reference 100 us after a 10 us or 1 ms VDD ramp (ratio) | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
+| baseline shift with 0.35 nA leakage (mV) | 0.43 | 0.48 | 0.53 | 5 (stretch) | leakage |
+| SHI - IN at the operating point (mV) | -0.67 | -4.38 | 3.38 | -5 to 5 | op |
+| baseline holder current (nA) | 129.0 | 62.6 | 203.1 | 0 to 250 | op |
+| quiescent supply current, analog (uA) | 22.3 | 19.8 | 25.6 | | op |
+| settling from zero holder current (ms) | 38.8 | 10.7 | 67.7 | 100 | holder_start |
+| SHO lag under a 0 to 0.35 nA leakage ramp in 100 ms (mV) | 4.8 | 2.7 | 5.5 | 10 | holder_ramp |
+
+Noise-optimal point (bench noise_opt, tt): see the sign-off table for noise_opt.tau_ratio and
+noise_opt.width_ratio.
+
+Trimmed threshold dispersion over 30 mismatch samples at tt (bench trim, noiseless transients): see the
+sign-off table (trim.thr_trimmed_e, sigma); the untrimmed figure at code 16 (trim.thr_untrimmed_e) is
+reported beside it.
+
+## Curves
+
+Made by `make plots` (scripts/plot.tcl) from the records of the runs above.
+
+![pulse](img/pulse.png)
+
+SHO for 3000 e- from the strip model at the three corners (bench pulse).
+
+![noise](img/noise.png)
+
+Output noise density at SHO with the strip on the input (bench noise, `.noise`).
+
+![trim](img/trim_dac.png)
+
+Threshold against trim code, in electrons of each corner (bench dac, ITHR 200 nA).
+
+![holder](img/holder.png)
+
+SHO - VBL from zero holder current (bench holder_start): the channel's settling after power-up.
+
+## Power-up
+
+After VDD rises, the bias starts within microseconds (bench startup), but the baseline holder starts
+with no current and pulls SHO back to VBL at a limited rate: allow 100 ms (68 ms at ff_hot in the
+schematic) before a search or an exposure. HIT may be high during that time; the logic counts nothing
+unless EN is high.
+
+## Tester's trim procedure
+
+1. Power up; hold RST_N low for at least 1 us (TRIM resets to 16, COUNT to 0), run CLK at 5 MHz, set
+   ITHR (200 nA nominal) and keep EN low. Wait 100 ms (see Power-up).
+2. Release RST_N. Set VCAL to VDD - Qthr*e/Ctest for the wanted threshold Qthr (1500 e-: VDD - 29.3 mV
+   with the nominal 8.2 fF; the MIM capacitor's spread enters here directly, so calibrate Ctest per wafer
+   if the absolute threshold matters).
+3. Raise TRIM_START for at least two clock periods. BUSY goes high. The search sets each of the five
+   code bits from the top; for each it runs eight test periods (plate to VCAL, 15 us, plate to VDD, 5 us
+   count window) and keeps the bit if at least four counted. BUSY falls about 810 us after the start,
+   with the plate back at VDD and COUNT cleared.
+4. Read TRIM[4:0].
+5. Repeat steps 3 and 4 four to eight times and store the rounded mean of the codes: with ENC of
+   150 to 190 e-, one search spreads by about 60 to 68 e- (review R9), more than the 40 e- the
+   trimmed dispersion allows. The CI figure of dispersion is noiseless and does not show this spread.
+6. For each exposure: put the stored code on TRIM_IN[4:0] and pulse TRIM_LOAD (while BUSY is low; the
+   code is kept until the next reset or search), leave VCAL where it is (the plate stays at VDD), raise EN
+   (COUNT clears on its rising edge), lower EN at the end and read COUNT[7:0]. A second exposure needs only
+   EN again; the loaded code stays.
+
+## Known limits of this cut
+
+- Nothing is drawn: ENC and every other figure are from the schematic.
+- The real-number model, the logic bench and reset test, and the logic's OpenROAD flow are not built.
+- The list of what is unmet or unbuilt, with reasons, is signoff/pending.

@@ -1,0 +1,118 @@
+# HAWCS design notes: failures met, their cause and fix
+
+Each entry: what failed, the cause, the fix, and where the fix lives. Figures are from schematic
+simulations (ngspice 45, sky130A combined models) unless marked otherwise.
+
+## Charge amplifier (hawcs_csa)
+- **Fold sink noisier than the input device.** A plain NMOS sink (W=9 L=10, 4.4 uA) gave 52% of the
+  output noise power at tt (ENC 270 e- at tau 0.7 us); the kit's NMOS channel noise at this bias is
+  about 4.5 times 4kT gm, far above the textbook 2/3, and even an L=20 sink (0.9 pA/rtHz) was noisier than
+  the input (0.8 pA/rtHz). Fix: a resistor-degenerated sink (0.26 V over 39.5 kOhm, 4kT/R well under the
+  input's noise) fed by a degenerated 1:13 mirror whose gate is RC-filtered (2 MOhm, 10 pF): unfiltered,
+  the mirror multiplies its diode's noise by its ratio. ENC at tt went from 270 to 182 e- (same tau).
+- **A2 unstable.** The shaper amplifier had no compensation: loop crossover near 20 MHz with -190 deg.
+  Fix: 0.2 pF from A2's high-impedance node to VDD (phase margin above 80 deg in the prototype).
+- **Follower pole at the loop crossover.** A 1 uA follower (12 uS) driving the 2 pF of Cpz put a pole near
+  0.8 MHz, under the CSA loop's crossover. Fix: a wide lvt follower at 4 uA.
+- **Headroom over the lvt spread.** The lvt input's Vsg spans 0.19 V (ff_hot) to 0.55 V (ss_cold), and
+  every level of the CSA hangs from IN: with a cascoded PMOS load the fold output had 80 mV at ff_hot and
+  the NMOS cascode 78 mV at ss_cold. Fix: a single long PMOS load (160 MOhm, still 80 dB) and a wider
+  follower, which leave 0.15 V or more at both ends.
+- **A loop through the bias lines.** CSAO coupled into VBP through the follower bias's Cgd, and VBP moved
+  the load current: a resonance in the forward gain at ff_hot near 70 kHz. Fix: local MOS decoupling of
+  VBP and VCP inside the cell.
+- **Compensation.** 30 fF left 54.8 deg at tt once the input width fell to its noise optimum (100 um,
+  less input capacitance, faster loop); 50 fF gave 64.7 deg at tt in the small-signal loop, but a real
+  power-up at ff_hot oscillated, and so did 30 fF. Fix: 0.1 pF (73.8 deg at tt and at ff_hot, 75.5 deg at
+  ss_cold, bench csa_loop).
+- **Follower bias through the shared VBP.** CSAO coupled into VBP through the follower sink's Cgd, and
+  VBP moved the load M5: a loop that oscillated at ff_hot. Fix: the follower sink's gate is a filtered
+  copy of VBP (500 kOhm and about 1.9 pF, 2 us), cut off from VBP at the loop's frequencies.
+
+## Reset, pole-zero pair and VGF loop (hawcs_rpz)
+- **Sub-nA mirrors killed by leakage at 70 C.** An lvt PMOS of W=1 L=2 leaks 0.46 nA at ff_hot with
+  Vsg = 0, more than the 0.1 nA signal. Fix: L=20 everywhere in the slow loops, regular-Vt loads where the
+  common mode allows (the holder), 1 to 2 nA tails.
+- **Floor clamp the solver could not find.** A current-comparison node (replica against a 0.1 nA sink)
+  left a teraohm node between two current sources: no operating point at ss_cold. Fix: fixed-bias floor
+  copies of Mf and Mpz on a replica gate VFL, in parallel with them; the loop still sets the total Vsd.
+- **Power-up latch.** VGF rides VDD through its capacitor, so it starts at VDD with Mf off: the amplifier
+  latched with CSAO at its bottom, and the nA OTA needed seconds to pull VGF down. A first clamp (an NMOS
+  from VGF to CSAO, gate on SHI) conducted in operation, because VGF, not CSAO, is its source there.
+  Fix: a diode-connected lvt PMOS from VGF down to CSAO, off in operation (VGF sits 0.2 to 0.5 V under
+  CSAO), holding VGF within one threshold of CSAO after power-up so that Mf conducts.
+- **Loop sensing SHI.** The OTA first compared SHI (held at IN by A2) with CSAO; during power-up A2 is
+  saturated while the holder recovers, SHI moves, and at ff_hot the VGF loop and the holder relaxed
+  against each other. Fix: a replica of IN (two input-device fingers at the input's density, as a diode),
+  as the architecture asks.
+- **Model trap.** nfet_01v8 with W=0.42 L=20 stops ngspice at its first time point at the ss process
+  corner (both temperatures); W=0.5 is used instead.
+
+## Shaper and baseline holder (hawcs_shaper)
+- **Replica input at the wrong density.** A2's input first used 5 fingers of its own width; as the CSA's
+  width changed in the noise sweep, SHI - IN moved from -2 to +10 mV and Mf's noise with it. Fix: A2 takes
+  4 of the CSA input's 25 fingers, same geometry, and its sink is set for the same current density.
+- **Holder latching off (second review, case 1).** A holder that only integrates while SHO is under its
+  gate stops for good once a leakage rise or a power-up puts SHO above the gate. Fix: a stuck timer
+  (0.2 pF charged while the gate is high, emptied when it falls) that re-enables the integrator after
+  tens of us above the gate, longer than any pulse; the integrator then slews at its own limited rate.
+- **Holder time constant.** The plan asks for 10 ms or more. With the holder's output transconductance
+  and Rsh, 10 ms needs about 0.5 nS of integrator gm into 20 pF, i.e. tens of pA, which the leakage of
+  the devices at 70 C swamps. The first cut runs 1 to 2 nA tails into 10 pF (1 to 2 ms); because the
+  integrator is gated off during pulses, the baseline shift under a pulse rate does not depend on it.
+- **Holder start-up is slow at ff_hot.** From zero holder current (its gate at VDD) the integrator first
+  slews the gate down by about 1 V at its own 1 to 2 nA into 10 pF, then SHO falls at about 10 mV/ms:
+  68 ms at ff_hot, 39 ms at tt, 11 ms at ss_cold. The first holder_start bench stopped at 60 ms and
+  missed at ff_hot; it runs 120 ms now against a 100 ms row. A faster slew when stuck would shorten the
+  channel's settling after power-up; not done in the first cut.
+- **Stdcell instance names.** Kit inverters named GI1 were read by ngspice as controlled sources; every
+  kit-cell instance now starts with X.
+
+## Bias (hawcs_bias), discriminator (hawcs_disc), threshold DAC (hawcs_tdac)
+(first cuts by block; the failures met while sizing them)
+- Bias: half-size mirror devices put the unit currents 10 to 40% off (narrow-width effects): the output
+  diodes are the unit devices themselves. A plain UT ln K core moved VBL by 15% over temperature: the core
+  uses the threshold difference of two device types. VBL's 1 MOhm path carried the core's ripple: VBL's
+  sink is driven from the filtered VBN.
+- Bias output filters: gate-biased pseudo-resistors of 22 GOhm (250 GOhm at ss_cold) into 5 pF, with a
+  power-up bypass timer, made a 0.1 to 1.5 s time constant and left the channel's operating point
+  unreachable (a transient operating point never closed the bypass). The noise they bought is not needed:
+  the CSA filters its own noise-critical sink gate, and 20 nV/rtHz on VBP adds under 1% to the input noise
+  through the 0.25 uA load. Fix: a 200 kOhm res_high_po into the same capacitors (0.5 to 1 us); the timer
+  and bypass switches were removed.
+- Discriminator: a plain input pair loaded SHO with 30 fF (bootstrapped lvt followers now: 10 fF); diode
+  loads gave 2 mV offset sigma (resistive loads, gain 12); latch hysteresis needed 200 fC to flip (current
+  steering ratioed to the tail); a 5-transistor OTA output left the kit inverter drawing 5 to 17 uA
+  (symmetric OTA, rail to rail); kickback of 1.5 mV on SHO from a sink on VBN going into triode (no
+  switching device on the shared bias lines); supply ripple moved SHO - VTHL by 3.8 mV (tail and cascode
+  gate capacitors to VDD: 0.9 mV).
+- Threshold DAC: buffer noise as kT/C with 0.8 pF (186 uV; about 30 pF of lvt MOS capacitance now);
+  VBL moved on VDD edges through the pair's gate-to-bulk capacitance (pair in a deep n-well, body on its
+  source); code changes disturbed the buffer by 13 mV (a quarter-scale replica RC on the dump path);
+  the ITHR mirror's 1/f noise (degenerated 1:2 mirror).
+
+## Benches and tools
+- **Supply ripple that moved the supply's mean.** A square from VDD to VDD + 20 mV raised the mean by
+  10 mV; the strip's bias return, held at DC through 10 kOhm, then charged the 1.3 pF strip at about
+  0.13 nA for 100 us, which the chain integrates: 1430 e- at tt. The requirement is a ripple, so the bench
+  now centres it on the nominal supply (82 to 106 e- at tt).
+- **Operating point.** Teraohm nodes (VGF, VH, sub-nA dividers) stop Newton: a 1e15 Ohm shunt on every node
+  ([spice] options in the configuration).
+- **Operating point at ff_hot: the discriminator's latch.** With the discriminator on SHO, Newton, gmin
+  stepping and source stepping all failed at ff_hot, and the 50 ms transient fallback (optran) stalled for
+  over 10 minutes. Without the hysteresis feedback (a test copy) the same solve passed at once: the
+  stepping cannot pass the latch's fold. A real power-up from 0 V (a plain transient, 110 ms) settles at
+  ff_hot with HIT low, and a lower gmin only moved the failure to other benches. Fix in the benches, not
+  the circuit: transient decks hold HIT at its idle state (0) with `.ic` during the operating point and
+  release it at t = 0; small-signal decks (op, noise, loops, leakage, startup), where the discriminator is
+  only SHO's load, hold HIT with a 0 V source, and bench op checks that the source carries under 100 nA
+  (the discriminator agrees with the held state). The optran fallback is gone: a failed solve fails.
+- **wrdata of a few values after a transient** writes them against the whole time axis (236786 rows for
+  14 bits): the values go into a plot of their own first (`setplot new`). `e` is a constant in ngspice:
+  `let e = ...` wrote one row; the benches use `err`.
+- **Model check at ss.** Run outside signoff, some pshort bins stop ngspice at ss_cold with a negative Pclm;
+  signoff's own start-up file sets ng_nomodcheck, and the trim bench's decks do the same.
+- **d_cosim bit order.** ngspice maps the first node of a d_cosim list to the vector's top bit.
+- **ngspice**: `onoise_total` is already an rms voltage; vectors made by `meas` live in the plot that was
+  current; `$&name` in a `foreach` body is substituted when the loop is read; `{$var}` joins a variable
+  to text in a file name.

@@ -8,7 +8,7 @@
 .include benches/cosim/hawcs_logic_cosim.spice
 .include benches/lib/sensor.spice
 .model hawcs_lg d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/hawcs_logic_cosim.vvp"]
-.param ithr=200n q=3000 qcal=1500 ctest=8.2f tsearch=5u ten=850u tp0=860u
+.param ithr=100n q=3000 qcal=1500 ctest=9.25f tsearch=5u ten=850u tp0=860u
 vdd VDD 0 {vdd}
 xch VDD 0 IN ITHR VCAL CLK RST_N EN TRIM_START TRIM_LOAD TI4 TI3 TI2 TI1 TI0
 + C7 C6 C5 C4 C3 C2 C1 C0 T4 T3 T2 T1 T0 BUSY SHO VTHL hawcs_channel

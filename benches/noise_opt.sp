@@ -1,12 +1,12 @@
 * HAWCS noise-optimal point: ENC from .noise (and the gain from a 3000 e- transient) over a sweep of the
-* shaping time (both shaping resistors scaled by 0.6 to 1.4, input width at its design value 100 um)
-* and over a sweep of the input width (60 to 140 um at its fixed current 6.25 uA and length 1 um, tau at
+* shaping time (both shaping resistors scaled by 0.6 to 1.4, input width at its design value 160 um)
+* and over a sweep of the input width (96 to 224 um, -40% to +40%, at its fixed current 6.25 uA and length 1 um, tau at
 * its design value). noise_opt_post.tcl integrates each point and prints ENC at the chosen point over
 * the lowest of each sweep. The A2 replica follows the input width (4 of its 25 fingers).
 .include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=200n q=3000 tau_b=1 win_b=100
+.param ithr=100n q=3000 tau_b=1 win_b=160
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe tau={tau_b} win={win_b}
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic
@@ -30,7 +30,7 @@ foreach tv 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   wrdata nopt_tau_{$tv}_spec.txt onoise_spectrum
 end
 alterparam tau_b=1
-foreach wv 60 70 80 90 100 110 120 130 140
+foreach wv 96 112 128 144 160 176 192 208 224
   alterparam win_b=$wv
   reset
   tran 5n 20u

@@ -4,7 +4,7 @@
 .include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=200n qcal=1500 ctest=8.2f
+.param ithr=100n qcal=1500 ctest=9.25f
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic

@@ -3,7 +3,7 @@
 * current) sits between them. T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(X)/v(Y), Ti = i(into X)/i(into Y).
 * Every block of the front end is present and loads its neighbour.
 .include benches/lib/sensor.spice
-.param ithr=200n
+.param ithr=100n
 vdd VDD 0 {vdd}
 xbias VDD 0 VBP VBN VCP VCN VBL hawcs_bias
 xcsa  VDD 0 IN IN CSAO VBP VCP hawcs_csa

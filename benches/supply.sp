@@ -6,7 +6,7 @@
 .include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=200n q=3000
+.param ithr=100n q=3000
 vdd VD1 0 {vdd}
 vrip VD2 VD1 pulse(0 0.02 30u 2n 2n 498n 1u)
 vofs VDD VD2 pwl(0 0 30u 0 30.002u -0.01)

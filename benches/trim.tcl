@@ -35,7 +35,7 @@ proc write_deck {name mode code q} {
         puts $fh ".include [file join $root $f]"
     }
     puts $fh ".model hawcs_lg d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
-    puts $fh ".param ithr=200n qcal=1500 ctest=8.2f q=$q issearch=[expr {$mode eq "search"}] ld=[expr {$mode eq "search" ? 0 : 1}]"
+    puts $fh ".param ithr=100n qcal=1500 ctest=9.25f q=$q issearch=[expr {$mode eq "search"}] ld=[expr {$mode eq "search" ? 0 : 1}]"
     puts $fh ".param b4=$b4 b3=$b3 b2=$b2 b1=$b1 b0=$b0"
     puts $fh {vdd VDD 0 {vdd}
 xch VDD 0 IN ITHR VCAL CLK RST_N EN TRIM_START TRIM_LOAD TI4 TI3 TI2 TI1 TI0
@@ -93,37 +93,70 @@ set p [meas::read_wrdata [file join $dir search_plate.txt] 1]
 set pv [dict get $p y1]
 set swing [expr {1000*([tcl::mathfunc::max {*}$pv] - [tcl::mathfunc::min {*}$pv])}]
 
-# 2, 3. bisection of the charge at which one pulse is counted
-set trial 0
-proc counts {code q} {
-    global trial
-    set name trial[incr trial]
-    write_deck $name trial $code $q
-    set c [count_of [run_deck $name]]
-    if {$c > 1} { die "one pulse of $q e- counted $c times (code $code)" }
-    return $c
-}
-# The bracket starts at 1500 +- 512 e- (the aim of the search, and about 3 sigma of the untrimmed
-# spread); if the 50% point lies outside it, it opens to 200..4000 e-. A run at 200 e- that counts, or
-# one at 4000 e- that doesn't, gives that end as the figure.
-proc threshold {code} {
-    set lo 988.0; set hi 2012.0
-    if {[counts $code $lo]} {
-        set hi $lo; set lo 200.0
-        if {[counts $code $lo]} { return $lo }
-    } elseif {![counts $code $hi]} {
-        set lo $hi; set hi 4000.0
-        if {![counts $code $hi]} { return $hi }
+# 2, 3. the 50% point at the code found and at the mid code 16: the front end alone (the sample's
+# hawcs_afe, the kit's buffers holding the trim code and the test plate, the strip model), one ngspice
+# process, so that the models are read once and every trial sees the same sample. Each trial is one
+# pulse of Q electrons from the strip model and a transient; HIT going high means counted. The bracket
+# is 200..4000 e- and nine halvings leave 7.4 e-; a point that stays at an end is printed as that end.
+proc write_thr_deck {name code} {
+    global root dir vdd
+    set fh [open [file join $dir $name.sp] w]
+    puts $fh "* HAWCS trim bench: 50% points of the threshold at codes $code and 16"
+    puts $fh ".include $::env(SIGNOFF_HEADER)"
+    puts $fh ".include $::env(SIGNOFF_NETLIST)"
+    puts $fh ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
+    puts $fh ".include [file join $root benches lib sensor.spice]"
+    puts $fh {vdd VDD 0 {vdd}
+xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
+* the test plate at VDD (TP low) and the five trim bits, each from a kit buffer as in the channel
+xtie 0 0 VDD VDD HI LO sky130_fd_sc_hd__conb_1
+xbtp LO 0 0 VDD VDD TP sky130_fd_sc_hd__buf_1
+cw_tp TP 0 10f
+vb4 B4 0 0
+vb3 B3 0 0
+vb2 B2 0 0
+vb1 B1 0 0
+vb0 B0 0 0
+xbt4 B4 0 0 VDD VDD T4 sky130_fd_sc_hd__buf_1
+xbt3 B3 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_1
+xbt2 B2 0 0 VDD VDD T2 sky130_fd_sc_hd__buf_1
+xbt1 B1 0 0 VDD VDD T1 sky130_fd_sc_hd__buf_1
+xbt0 B0 0 0 VDD VDD T0 sky130_fd_sc_hd__buf_1
+xsen IN VDD 0 hawcs_sensor
+* the strip's charge: a 10 ns current pulse of QE electrons (QE, a source that the loop alters)
+vqp QP 0 pulse(0 1 5u 0.5n 0.5n 9.5n 1)
+vqe QE 0 1500
+bq 0 IN i = v(QP)*v(QE)*1.602e-19/10n
+ithr VDD ITHR 100n
+rthr VDD ITHR 100meg
+vcal VCAL 0 {vdd}
+.ic v(hit)=0}
+    puts $fh ".control"
+    foreach c [list $code 16] tag {trim mid} {
+        foreach k {4 3 2 1 0} { puts $fh "alter vb$k dc = [expr {(($c >> $k) & 1) * $vdd}]" }
+        puts $fh "set lo = 200\nset hi = 4000\nrepeat 9"
+        puts $fh "  let mid = (\$lo + \$hi)/2\n  set mid = \"\$&mid\"\n  alter vqe dc = \$mid"
+        puts $fh "  tran 20n 10u\n  meas tran hmax max v(hit) from=4.9u to=10u"
+        puts $fh "  if hmax > [expr {$vdd/2}]\n    set hi = \"\$mid\"\n  else\n    set lo = \"\$mid\"\n  end"
+        puts $fh "  echo \"trial $tag $c \$mid \$&hmax\"\n  destroy\nend"
+        puts $fh "echo \"point $tag \$lo \$hi\""
     }
-    while {$hi - $lo > 8.0} {
-        set mid [expr {0.5*($lo+$hi)}]
-        if {[counts $code $mid]} { set hi $mid } else { set lo $mid }
-    }
-    return [expr {0.5*($lo+$hi)}]
+    puts $fh ".endc\n.end"
+    close $fh
 }
-set thr [threshold $code]
-set thr16 [threshold 16]
-meas::figure thr_trimmed_e $thr
-meas::figure thr_untrimmed_e $thr16
+write_thr_deck thr $code
+if {[catch {exec sh -c "cd '$dir' && ngspice -b thr.sp > thr.log 2>&1"} msg]} { die "ngspice failed on thr ($msg); see $dir/thr.log" }
+set fh [open [file join $dir thr.log]]; set log [read $fh]; close $fh
+if {[regexp -line {^(Error|ERROR)[^\n]*} $log m]} { die "thr: $m" }
+set pts [dict create]
+foreach tag {trim mid} {
+    if {[regexp -all -line "^trial $tag " $log] != 9} { die "thr: not nine trials at the $tag code; see $dir/thr.log" }
+    if {![regexp -line "^point $tag (\\S+) (\\S+)\$" $log -> lo hi]} { die "thr: no result at the $tag code" }
+    foreach v [list $lo $hi] { if {![string is double -strict $v]} { die "thr: not a number: $v" } }
+    if {$hi >= 4000} { set p 4000.0 } elseif {$lo <= 200} { set p 200.0 } else { set p [expr {0.5*($lo+$hi)}] }
+    dict set pts $tag $p
+}
+meas::figure thr_trimmed_e [dict get $pts trim]
+meas::figure thr_untrimmed_e [dict get $pts mid]
 meas::figure trim_code $code
 meas::figure plate_swing_mv $swing

@@ -24,11 +24,12 @@ C {lab_pin.sym} 220 70 0 1 {name=l_M1_S lab=VDD}
 C {lab_pin.sym} 220 130 0 1 {name=l_M1_D lab=X1}
 C {lab_pin.sym} 180 100 0 0 {name=l_M1_G lab=IN}
 C {lab_pin.sym} 220 100 0 1 {name=l_M1_B lab=VDD}
-T {input, 6.25 uA in weak inversion; W=100 L=1 is
+T {input, 6.25 uA in weak inversion; W=160 L=1 is
 the minimum of ENC in the .noise sweep of
-width (bench noise_opt); lvt keeps IN 0.2-0.6
-V under VDD; 25 fingers of 4 um, the shaper
-copies 4 of them} 260 60 0 0 0.16 0.16 {}
+width (bench noise_opt): 1/f falls with gate
+area, white noise rises with Cgs; lvt keeps IN
+0.2-0.6 V under VDD; 25 fingers of 6.4 um, the
+shaper copies 4 of them} 260 60 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=0.5 W=26 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -17,7 +17,7 @@ C {ipin.sym} -40 -120 0 0 {name=p5 lab=TP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -200 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -230 0 1 {name=l1 lab=IN}
 C {lab_pin.sym} 500 -170 0 1 {name=l2 lab=PLATE}
-T {Ctest 2x2 um MIM, 8 fF (model: area only): 1500 e- needs 30 mV on the plate.
+T {Ctest 2x2 um MIM, 9.25 fF at tt (kit model: 7.75 fF area + 1.50 fF perimeter): 1500 e- needs 26 mV on the plate.
 Top plate on IN (c0), bottom plate on the driven PLATE node.} 540 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MSV L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

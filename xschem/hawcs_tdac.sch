@@ -6,7 +6,8 @@ S {}
 E {}
 T {hawcs_tdac: threshold and 5-bit trim DAC.   VTHL = VBL + (k*ITHR + code*I_LSB)*Rth,  code = T4..T0 (T4 the MSB),
 k = 2.5 (a 1:2 ITHR mirror into Rth' = 5/4 Rth), I_LSB = 41 nA (the VBP unit scaled down), Rth = 28.8 kOhm (res_high_po).
-At ITHR = 200 nA (nominal): VTHL - VBL = 34.7 mV (1470 e-) at code 16, 1.18 mV (50 e-) a step, 15.8 to 52.4 mV over the codes.
+At ITHR = 100 nA (nominal): VTHL - VBL = 27.7 mV (1200 e-) at code 16, 1.18 mV (51 e-) a step. The 50% point sits about 290 e-
+higher (SHO's baseline 4.4 mV under VBL, and the discriminator's overdrive), so at tt code 16 lands near 1500 e-, mid-range.
 A slow, quiet buffer holds VB2 = VBL + k*ITHR*Rth: its op-amp forces F = VBL while the mirror pulls 2*ITHR from VB2 through Rth'.
 Each DAC bit is steered either into VTHL (returning to VB2 through Rth) or into VDMP, a quarter-scale replica of the
 VTHL node (4*Rth to VB2, C_th/4 to VDD), so the current into VB2 stays constant even while VTHL moves after a code
@@ -336,7 +337,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 60 0 0 {name=CD[2:0] model=cap_mim_m3_1 W
 C {lab_pin.sym} 2000 30 0 1 {name=l178 lab=VDMP}
 C {lab_pin.sym} 2000 90 0 1 {name=l179 lab=VDD}
 T {C_d: 3 units of C_th's MIM = C_th/4.  VDMP has VTHL's tau, so the two\ncurrents into VB2 always add up to the DAC's 31 units: a code change\ndoes not disturb VB2 (the slow buffer could not follow it).} 2060 35 0 0 0.2 0.2 {}
-T {ITHR mirror 1:2: the tester pushes ITHR into the diode MNI1; two copies sink 2*ITHR from F.\nnfet W=4 L=10, each on its own res_high_po W=0.35 L=300 (0.3 MOhm, 60 mV at 200 nA): the degeneration\ncuts the mirror's 1/f noise, which goes straight to VB2, and lets the resistors set the 1:2 ratio.\nLinear up to ITHR = 500 nA (then the follower runs out of current).} 640 360 0 0 0.2 0.2 {}
+T {ITHR mirror 1:2: the tester pushes ITHR into the diode MNI1; two copies sink 2*ITHR from F.\nnfet W=4 L=10, each on its own res_high_po W=0.35 L=300 (0.3 MOhm, 30 mV at 100 nA): the degeneration\ncuts the mirror's 1/f noise, which goes straight to VB2, and lets the resistors set the 1:2 ratio.\nLinear up to ITHR = 500 nA (then the follower runs out of current).} 640 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 460 0 0 {name=MNI1 L=10 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

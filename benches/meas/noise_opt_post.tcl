@@ -1,5 +1,5 @@
 # noise_opt: ENC at each point of the tau and width sweeps (integrated .noise density over the 3000 e-
-# peak gain), then ENC at the chosen point (tau 1.0, width 100 um) over the lowest of each sweep.
+# peak gain), then ENC at the chosen point (tau 1.0, width 160 um) over the lowest of each sweep.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc enc_point {tag} {
     set p [meas::read_wrdata [run_file ${tag}_pulse.txt] 1]
@@ -11,7 +11,7 @@ proc enc_point {tag} {
     return [meas::enc [dict get $n x] [dict get $n y1] $gain]
 }
 post_main {
-    foreach {sweep pts chosen} {tau {0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4} 1.0 w {60 70 80 90 100 110 120 130 140} 100} {
+    foreach {sweep pts chosen} {tau {0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4} 1.0 w {96 112 128 144 160 176 192 208 224} 160} {
         set best {}; set at {}
         foreach x $pts {
             set e [enc_point nopt_${sweep}_$x]

@@ -19,7 +19,7 @@ simulation; nothing is drawn yet (see "Status").
  IN --+--[CSA: lvt PMOS in, cascode on VDD, NMOS fold, follower]--CSAO--+--[Cpz || Mpz x100]--SHI--[A2]--A2O--R2--SHO--[DISC]--HIT--+
       |   Cf 18.5 fF MIM and Mf (reset, gate VGF) from IN to CSAO        |        Rsh || Csh, SHI to A2O     C2 to VDD   ^ VTHL       |
       |                                                                 |        baseline holder into SHI <- SHO vs VBL     |            |
- Ctest 8.2 fF <- two PMOS switches to VDD / VCAL <- TP                  VGF loop: Mf's Vsd from CSAO and a replica of IN   |            |
+ Ctest 9.25 fF <- two PMOS switches to VDD / VCAL <- TP                  VGF loop: Mf's Vsd from CSAO and a replica of IN   |            |
                                                                        [TDAC: VTHL = VBL + (k ITHR + Itrim) Rth, 5 bits]   |            |
  [BIAS: beta multiplier with start-up; VBP VBN VCP VCN VBL]            [LOGIC: HIT synchroniser, 8-bit counter, trim FSM] <+
                                                                         CLK RST_N EN TRIM_START TRIM_LOAD TRIM_IN -> COUNT TRIM BUSY TP

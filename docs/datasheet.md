@@ -17,8 +17,8 @@ trimmed threshold dispersion is a noiseless mismatch run.
 | supply VDD (analog and logic) | 1.71 to 1.89 V |
 | temperature | -20 to 70 C |
 | corners simulated | tt (1.8 V, 27 C); ss_cold (ss, 1.71 V, -20 C, high R and C); ff_hot (ff, 1.89 V, 70 C, low R and C) |
-| ITHR (sunk by the channel) | 200 nA nominal, linear to 500 nA |
-| VCAL | VDD - Q*e/Ctest; Ctest = 8.2 fF nominal, so 1500 e- is VDD - 29.3 mV |
+| ITHR (sunk by the channel) | 100 nA nominal (code 16 then sits near 1500 e- at tt), linear to 500 nA |
+| VCAL | VDD - Q*e/Ctest; Ctest = 9.25 fF at tt (7.75 fF area and 1.50 fF perimeter of the 2 x 2 um MIM, from the kit's model), so 1500 e- is VDD - 26.0 mV |
 | CLK | 5 MHz nominal |
 
 ## Ports
@@ -82,7 +82,7 @@ Output noise density at SHO with the strip on the input (bench noise, `.noise`).
 
 ![trim](img/trim_dac.png)
 
-Threshold against trim code, in electrons of each corner (bench dac, ITHR 200 nA).
+Threshold against trim code, in electrons of each corner (bench dac, ITHR 100 nA).
 
 ![holder](img/holder.png)
 
@@ -98,10 +98,10 @@ unless EN is high.
 ## Tester's trim procedure
 
 1. Power up; hold RST_N low for at least 1 us (TRIM resets to 16, COUNT to 0), run CLK at 5 MHz, set
-   ITHR (200 nA nominal) and keep EN low. Wait 100 ms (see Power-up).
-2. Release RST_N. Set VCAL to VDD - Qthr*e/Ctest for the wanted threshold Qthr (1500 e-: VDD - 29.3 mV
-   with the nominal 8.2 fF; the MIM capacitor's spread enters here directly, so calibrate Ctest per wafer
-   if the absolute threshold matters).
+   ITHR (100 nA nominal) and keep EN low. Wait 100 ms (see Power-up).
+2. Release RST_N. Set VCAL to VDD - Qthr*e/Ctest for the wanted threshold Qthr (1500 e-: VDD - 26.0 mV
+   with the nominal 9.25 fF; the MIM capacitor's process spread enters here directly, so calibrate Ctest
+   per wafer if the absolute threshold matters).
 3. Raise TRIM_START for at least two clock periods. BUSY goes high. The search sets each of the five
    code bits from the top; for each it runs eight test periods (plate to VCAL, 15 us, plate to VDD, 5 us
    count window) and keeps the bit if at least four counted. BUSY falls about 810 us after the start,

@@ -25,6 +25,14 @@ simulations (ngspice 45, sky130A combined models) unless marked otherwise.
   less input capacitance, faster loop); 50 fF gave 64.7 deg at tt in the small-signal loop, but a real
   power-up at ff_hot oscillated, and so did 30 fF. Fix: 0.1 pF (73.8 deg at tt and at ff_hot, 75.5 deg at
   ss_cold, bench csa_loop).
+- **Input width from a bench that read one spectrum.** The first noise_opt bench read the first run's
+  spectrum at every point of its sweeps (`setplot noise1`), so only the gain moved ENC, and the width
+  sweep put the minimum at 100 um. Read correctly (`setplot previous`), ENC still fell at 140 um, the end
+  of that sweep (width ratio 1.029 at tt, over the 1.02 limit; signoff sim noise_opt, tt, 2026-12-23). A
+  wider sweep of the same deck at tt (schematic, 2026-12-23) gave 168.1 e- at 100 um, 162.5 at 160,
+  167.2 at 220, 174.1 at 280 and 194.6 at 400: below 160 um the 1/f term, which falls with gate area,
+  leads; above it, the white term, which grows with Cgs. Fix: W = 160 um (25 fingers of 6.4 um, L = 1 um,
+  6.25 uA), and the bench sweeps 96 to 224 um around it.
 - **Follower bias through the shared VBP.** CSAO coupled into VBP through the follower sink's Cgd, and
   VBP moved the load M5: a loop that oscillated at ff_hot. Fix: the follower sink's gate is a filtered
   copy of VBP (500 kOhm and about 1.9 pF, 2 us), cut off from VBP at the loop's frequencies.
@@ -68,6 +76,13 @@ simulations (ngspice 45, sky130A combined models) unless marked otherwise.
 - **Stdcell instance names.** Kit inverters named GI1 were read by ngspice as controlled sources; every
   kit-cell instance now starts with X.
 
+## Test charge (hawcs_inj)
+- **Ctest taken as its area term alone.** The benches set VCAL for 8.2 fF, but the kit's MIM model adds a
+  perimeter term and shrinks each side by its etch bias: 9.25 fF at tt (an ngspice .ac of the cell). Every
+  search then aimed at about 1700 e- instead of 1500 (trim bench, tt, nominal sample: code 14, whose 50%
+  point is 1672 e-). Fix: 9.25 fF in the benches and in the datasheet's VCAL formula. The model also gives
+  the 2 x 2 um capacitor a mismatch of 1.4% (21 e- at 1500 e-), which enters the trimmed dispersion.
+
 ## Bias (hawcs_bias), discriminator (hawcs_disc), threshold DAC (hawcs_tdac)
 (first cuts by block; the failures met while sizing them)
 - Bias: half-size mirror devices put the unit currents 10 to 40% off (narrow-width effects): the output
@@ -91,6 +106,13 @@ simulations (ngspice 45, sky130A combined models) unless marked otherwise.
   source); code changes disturbed the buffer by 13 mV (a quarter-scale replica RC on the dump path);
   the ITHR mirror's 1/f noise (degenerated 1:2 mirror).
 
+- **Trim range used off-centre.** At ITHR 200 nA the codes that the search found over 30 mismatch
+  samples ran from 2 to 14, mean 9.6 (signoff sim trim, tt, 30 samples, 2026-12-23, with the earlier
+  100 um input): the 50% point at code 16 averaged 1796 e-, about 290 e- above VTHL - VBL, because SHO's
+  baseline sits 4.4 mV under VBL and the discriminator needs overdrive. A sample 3 sigma high (151 e-
+  sigma before trim) would have needed code 1. Fix: ITHR nominal 100 nA (VTHL - VBL 27.7 mV at code 16,
+  bench op, tt), which moves the mean code to the middle of the range.
+
 ## Benches and tools
 - **Supply ripple that moved the supply's mean.** A square from VDD to VDD + 20 mV raised the mean by
   10 mV; the strip's bias return, held at DC through 10 kOhm, then charged the 1.3 pF strip at about
@@ -110,6 +132,24 @@ simulations (ngspice 45, sky130A combined models) unless marked otherwise.
 - **wrdata of a few values after a transient** writes them against the whole time axis (236786 rows for
   14 bits): the values go into a plot of their own first (`setplot new`). `e` is a constant in ngspice:
   `let e = ...` wrote one row; the benches use `err`.
+- **A lost count at ss_cold: X from the logic's input bridges.** The function bench counted 63 of 64 at
+  ss_cold (sign-off run in CI, and signoff sim function ss_cold of 2026-12-23), while all 64 HIT pulses
+  were clean (1.8 us wide). The pulse that was lost had its HIT edge within a nanosecond of a clock edge.
+  The adc_bridges had two thresholds (0.6 and 1.1 V) and report the state between them as unknown; so
+  the RTL saw CLK go 0 -> X -> 1, which Verilog takes as two rising edges, and HIT as X at the first: the
+  synchroniser held X for two clocks, and `hit_s2 & ~hit_s3` was never 1. A real flip-flop resolves to 0
+  or 1 and counts the pulse one clock later at worst. Shown without the front end by
+  tests/cases/cosim_hit_sweep.sp (64 HIT edges stepped by 0.156 ns across a clock edge: 63 counts with
+  two thresholds). Fix in the simulation view only: one threshold at mid-supply (0.9 V), no unknown band
+  (64 counts; tests/cosim_test.tcl keeps the case).
+- **Trim bench time.** Each trial of the threshold bisection was a 32 us transient of the whole channel in
+  its own ngspice process: 17 s each, most of it reading the kit's models and stepping through the clock's
+  edges, and 12 minutes a sample; with 30 samples the sign-off run took 76 minutes. Fix: the 50% points
+  come from one ngspice process on the front end alone, with the code held by kit buffers and the charge
+  altered between transients (bisection in the control loop, 48 s for both codes). Its devices are drawn
+  in the same order as in the search deck, so both see the same sample (at seed 7 the front end's node
+  voltages agree to seven digits). The search itself, 850 us of the channel with its 5 MHz clock, stays
+  at about 6 minutes a sample.
 - **Model check at ss.** Run outside signoff, some pshort bins stop ngspice at ss_cold with a negative Pclm;
   signoff's own start-up file sets ng_nomodcheck, and the trim bench's decks do the same.
 - **d_cosim bit order.** ngspice maps the first node of a d_cosim list to the vector's top bit.

@@ -124,7 +124,7 @@ foreach c $corners {
     }
     lappend series [list $c [dict get $colours $c] $xs $ys]
 }
-chart [file join $out trim_dac.png] "Threshold against trim code, ITHR 200 nA (bench dac)" "trim code" "VTHL - VBL over gain (e-)" $series
+chart [file join $out trim_dac.png] "Threshold against trim code, ITHR 100 nA (bench dac)" "trim code" "VTHL - VBL over gain (e-)" $series
 
 # 4. baseline holder starting from zero current (bench holder_start)
 set series {}

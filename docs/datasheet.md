@@ -5,10 +5,11 @@ at 3.62 eV a pair), SKY130 (sky130A), 1.8 V devices only.
 
 Every figure here is from a **schematic** simulation: ngspice 45 with the sky130A combined models, the
 cells netlisted from xschem, junction areas on every device and estimated wire loads. Each names its
-bench; the runs are `signoff sim signoff/hawcs.toml BENCH --corner C` of 2026-12-23, and the sign-off
-run in CI (`make check`) repeats them. No figure is from an extracted layout, and the real-number model
-is not built yet. Transient devices in ngspice are silent: ENC is an estimate from `.noise`, and the
-trimmed threshold dispersion is a noiseless mismatch run.
+bench; all come from one sign-off run, `signoff run signoff/hawcs.toml` as `.ci/run` made it in a clean
+clone on 2026-12-23 (commit 342e1c3, verdict SIGNOFF OPEN: every built row met, the unbuilt parts
+pending). No figure is from an extracted layout, and the real-number model is not built yet. Transient
+devices in ngspice are silent: ENC is an estimate from `.noise`, and the trimmed threshold dispersion is a
+noiseless mismatch run.
 
 ## Operating conditions
 
@@ -39,59 +40,70 @@ trimmed threshold dispersion is a noiseless mismatch run.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| gain at SHO (uV/e-) | 23.1 | 20.1 | 25.9 | | pulse |
-| peaking time, 3000 e- (us) | 1.048 | 1.218 | 0.920 | 0.7 to 1.4 | pulse |
-| ENC, strip and its 2qIL on the input (e- rms) | 168.1 | 145.6 | 190.8 | 250; 170 at tt (stretch) | noise |
-| INL, 500 to 6000 e- (% FS) | 0.55 | 0.59 | 0.69 | 2 | linearity |
-| 6000 e- peak (mV) | 134.0 | 116.4 | 150.8 | | linearity |
-| threshold at trim code 16, ITHR 200 nA (e-) | 1505 | 1813 | 1251 | | dac |
-| trim range, code 0 to 31 (e-) | 1592 | 1804 | 1403 | | dac |
-| largest trim step (e-) | 51.4 | 58.4 | 45.4 | 100 | dac |
-| supply disturbance, 20 mVpp square at 1 MHz (e- peak) | 115.5 | 114.4 | 124.5 | 150 | supply |
-| count of 64 pulses of 3000 e- at 100 kHz after the search | 64 | FN_SS | FN_FF | 64 | function |
-| trim code found by the search (nominal sample) | 14 | 16 | 13 | | function |
-| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | 44.9 | | | 70 | power |
-| CSA loop phase margin (deg) / crossover (MHz) | 73.8 / 1.11 | 75.5 / 1.13 | 73.8 / 1.09 | 60 | csa_loop |
-| shaper loop phase margin (deg) / crossover (MHz) | 76.4 / 0.87 | 77.3 / 0.83 | 75.2 / 0.90 | 60 | shaper_loop |
+| gain at SHO (uV/e-) | 23.0 | 20.0 | 25.8 | | pulse |
+| peaking time, 3000 e- (us) | 1.027 | 1.202 | 0.899 | 0.7 to 1.4 | pulse |
+| ENC, strip and its 2qIL on the input (e- rms) | 163.2 | 141.9 | 183.9 | 250; 170 at tt (stretch) | noise |
+| INL, 500 to 6000 e- (% FS) | 0.57 | 0.60 | 0.64 | 2 | linearity |
+| 6000 e- peak (mV) | 133.6 | 116.1 | 150.3 | | linearity |
+| VTHL - VBL over the gain at trim code 16, ITHR 100 nA (e-) | 1203 | 1430 | 1020 | | dac |
+| trim range, code 0 to 31, same measure (e-) | 1598 | 1810 | 1418 | | dac |
+| largest trim step (e-) | 51.7 | 58.5 | 45.8 | 100 | dac |
+| supply disturbance, 20 mVpp square at 1 MHz (e- peak) | 116.8 | 121.7 | 124.4 | 150 | supply |
+| count of 64 pulses of 3000 e- at 100 kHz after the search | 64 | 64 | 64 | 64 | function |
+| trim code found by the search (nominal sample) | 16 | 16 | 15 | | function |
+| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | 44.8 | | | 70 | power |
+| CSA loop phase margin (deg) / crossover (MHz) | 74.9 / 1.11 | 75.9 / 1.11 | 75.0 / 1.12 | 60 | csa_loop |
+| shaper loop phase margin (deg) / crossover (MHz) | 75.6 / 0.90 | 76.9 / 0.86 | 74.6 / 0.95 | 60 | shaper_loop |
 | bias reference 100 us after a 10 us or 1 ms VDD ramp (ratio) | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
-| baseline shift with 0.35 nA leakage (mV) | 0.43 | 0.48 | 0.53 | 5 (stretch) | leakage |
-| SHI - IN at the operating point (mV) | -0.67 | -4.38 | 3.38 | -5 to 5 | op |
-| baseline holder current (nA) | 129.0 | 62.6 | 203.1 | 0 to 250 | op |
-| quiescent supply current, analog (uA) | 22.3 | 19.8 | 25.6 | | op |
-| settling from zero holder current (ms) | 38.8 | 10.7 | 67.7 | 100 | holder_start |
-| SHO lag under a 0 to 0.35 nA leakage ramp in 100 ms (mV) | 4.8 | 2.7 | 5.5 | 10 | holder_ramp |
+| baseline shift with 0.35 nA leakage (mV) | 0.39 | 0.44 | 0.48 | 5 (stretch) | leakage |
+| SHI - IN at the operating point (mV) | -0.77 | -4.16 | 2.91 | -5 to 5 | op |
+| SHO - VBL at the operating point (mV) | -4.36 | -2.20 | -4.81 | | op |
+| baseline holder current (nA) | 133.4 | 66.3 | 208.3 | 0 to 250 | op |
+| quiescent supply current, analog (uA) | 22.2 | 19.7 | 25.5 | | op |
+| settling from zero holder current (ms) | 39.1 | 11.0 | 69.8 | 100 | holder_start |
+| SHO lag under a 0 to 0.35 nA leakage ramp in 100 ms (mV) | 4.8 | 2.6 | 5.3 | 10 | holder_ramp |
 
-Noise-optimal point (bench noise_opt, tt): see the sign-off table for noise_opt.tau_ratio and
-noise_opt.width_ratio.
+The discriminator's 50% point lies about 290 e- above VTHL - VBL over the gain (SHO's baseline sits a few
+mV under VBL, and the discriminator needs overdrive): at tt the 30 mismatch samples of bench trim put the
+50% point at code 16 at 1489 e- on average.
 
-Trimmed threshold dispersion over 30 mismatch samples at tt (bench trim, noiseless transients): see the
-sign-off table (trim.thr_trimmed_e, sigma); the untrimmed figure at code 16 (trim.thr_untrimmed_e) is
-reported beside it.
+Noise-optimal point (bench noise_opt, tt): input lvt PMOS W = 160 um, L = 1 um, 6.25 uA. ENC over the
+width sweep at fixed current and length: 169.2, 166.0, 164.9, 163.3, **163.2**, 163.0, 164.2, 165.7,
+167.4 e- at 96 to 224 um in steps of 16 um (chosen point over the lowest: 1.001). Over the shaping-time
+sweep (both shaping resistors scaled): 171.3, 167.4, 165.1, 163.2, **163.2**, 162.2, 161.8, 162.0,
+162.3 e- at 0.6 to 1.4 (1.008). The flat minimum past 1.0 is not taken: at 1.2 the peaking time at
+ss_cold would be about 1.44 us, over the 1.4 us limit.
+
+Threshold after trim (bench trim, tt, 30 mismatch samples with fixed seeds, noiseless transients; the
+search by the RTL in d_cosim, the 50% point from the strip model's charge): 20.8 e- sigma (limit 40),
+1406 to 1495 e-, mean 1467 e- (the search keeps a bit while the threshold is still under the test charge,
+so it lands up to one step low). Before the search, at code 16: 157.0 e- sigma, mean 1489 e-. Codes found:
+8 to 20, mean 15.6. Test plate swing 27.4 mV on average for VCAL 26.0 mV under VDD.
 
 ## Curves
 
-Made by `make plots` (scripts/plot.tcl) from the records of the runs above.
+Made by scripts/plot.tcl (`make plots`) from the records of the sign-off run above.
 
 ![pulse](img/pulse.png)
 
-SHO for 3000 e- from the strip model at the three corners (bench pulse).
+SHO for 3000 e- from the strip model at the three corners (bench pulse, sign-off run of 2026-12-23, schematic).
 
 ![noise](img/noise.png)
 
-Output noise density at SHO with the strip on the input (bench noise, `.noise`).
+Output noise density at SHO with the strip on the input (bench noise, `.noise`, same run, schematic).
 
 ![trim](img/trim_dac.png)
 
-Threshold against trim code, in electrons of each corner (bench dac, ITHR 100 nA).
+Threshold against trim code, VTHL - VBL in electrons of each corner (bench dac, ITHR 100 nA, same run, schematic).
 
 ![holder](img/holder.png)
 
-SHO - VBL from zero holder current (bench holder_start): the channel's settling after power-up.
+SHO - VBL from zero holder current (bench holder_start, same run, schematic): the channel's settling after power-up.
 
 ## Power-up
 
 After VDD rises, the bias starts within microseconds (bench startup), but the baseline holder starts
-with no current and pulls SHO back to VBL at a limited rate: allow 100 ms (68 ms at ff_hot in the
+with no current and pulls SHO back to VBL at a limited rate: allow 100 ms (70 ms at ff_hot in the
 schematic) before a search or an exposure. HIT may be high during that time; the logic counts nothing
 unless EN is high.
 
@@ -108,7 +120,7 @@ unless EN is high.
    with the plate back at VDD and COUNT cleared.
 4. Read TRIM[4:0].
 5. Repeat steps 3 and 4 four to eight times and store the rounded mean of the codes: with ENC of
-   150 to 190 e-, one search spreads by about 60 to 68 e- (review R9), more than the 40 e- the
+   140 to 185 e-, one search spreads by about 60 to 68 e- (review R9), more than the 40 e- the
    trimmed dispersion allows. The CI figure of dispersion is noiseless and does not show this spread.
 6. For each exposure: put the stored code on TRIM_IN[4:0] and pulse TRIM_LOAD (while BUSY is low; the
    code is kept until the next reset or search), leave VCAL where it is (the plate stays at VDD), raise EN

@@ -12,10 +12,6 @@ iq 0 IN pulse(0 {q*1.602e-19/10n} 5u 0.5n 0.5n 9.5n 1)
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
-* the test plate stays at VDD: tie cell into a kit buffer
-xtie VSS VSS VDD VDD HI LO sky130_fd_sc_hd__conb_1
-vss VSS 0 0
-xbtp LO VSS VSS VDD VDD TP sky130_fd_sc_hd__buf_1
 * binary counter on the trim inputs: bit b high for codes with bit b set, code k from 15u + 10u*k
 vb0 S0 0 pulse(0 {vdd} 25u 2n 2n {10u-2n} 20u)
 vb1 S1 0 pulse(0 {vdd} 35u 2n 2n {20u-2n} 40u)
@@ -27,11 +23,8 @@ rs1 S1 B1 1k
 rs2 S2 B2 1k
 rs3 S3 B3 1k
 rs4 S4 B4 1k
-xb0 B0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
-xb1 B1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
-xb2 B2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
-xb3 B3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
-xb4 B4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+* the test plate stays at VDD; the bits reach the front end through kit buffers
+xlog VDD 0 B4 B3 B2 B1 B0 TP T4 T3 T2 T1 T0 hawcs_code_logic
 * HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
 * gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
 .ic v(hit)=0

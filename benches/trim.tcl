@@ -2,11 +2,11 @@
 # HAWCS trim bench (a command bench: one mismatch sample a run). In this sample's netlist and models
 # ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the whole channel with its logic in d_cosim:
 #   1. a trim search with VCAL set for 1500 e-; the code found, and the test plate's swing (review R7);
-#   2. the 50% point of the threshold, by bisection of the strip's charge to 8 e-: each trial loads the
-#      code with TRIM_LOAD, enables, injects one pulse and reads COUNT (0 or 1); transients are noiseless,
-#      so the 50% point is where the count changes;
+#   2. the 50% point of the threshold at the code found, from the front end alone with the code held by
+#      kit buffers: a bisection of the strip's charge in one ngspice process; transients are noiseless,
+#      so the 50% point is where HIT starts to fire;
 #   3. the same at the mid code 16, before trim.
-# Every trial deck has the same devices (only .param values change), so all runs see the same sample.
+# Both decks draw the front end's devices first, so both see the same mismatch sample.
 # Prints thr_trimmed_e, thr_untrimmed_e, trim_code, plate_swing_mv. Exits 1 if any run fails.
 proc die {msg} { puts stderr "trim: $msg"; exit 1 }
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
@@ -20,13 +20,13 @@ set vvp [file join $root build logic hawcs_logic_cosim.vvp]
 foreach f [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vvp] { if {![file exists $f]} { die "missing $f" } }
 set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"; close $fh
 
-# one deck: mode search (q unused) or trial (load code, one pulse of q electrons)
-proc write_deck {name mode code q} {
-    global root dir vvp
-    lassign [list [expr {($code>>4)&1}] [expr {($code>>3)&1}] [expr {($code>>2)&1}] [expr {($code>>1)&1}] [expr {$code&1}]] b4 b3 b2 b1 b0
-    set tstop [expr {$mode eq "search" ? "0.85m" : "32u"}]
+# ITHR at its nominal, the same in both decks (the search deck also sets VCAL for 1500 e- on Ctest)
+set ithr 100n
+# the search deck: reset, TRIM_START at 5 us, the search to its end with BUSY low (about 815 us)
+proc write_search_deck {name} {
+    global root dir vvp ithr
     set fh [open [file join $dir $name.sp] w]
-    puts $fh "* HAWCS trim bench: $mode run (code $code, $q e-)"
+    puts $fh "* HAWCS trim bench: the trim search"
     puts $fh ".include $::env(SIGNOFF_HEADER)"
     puts $fh ".include $::env(SIGNOFF_NETLIST)"
     # the kit's cells for the logic view's output buffers (the netlist holds those of the front end)
@@ -35,13 +35,11 @@ proc write_deck {name mode code q} {
         puts $fh ".include [file join $root $f]"
     }
     puts $fh ".model hawcs_lg d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
-    puts $fh ".param ithr=100n qcal=1500 ctest=9.25f q=$q issearch=[expr {$mode eq "search"}] ld=[expr {$mode eq "search" ? 0 : 1}]"
-    puts $fh ".param b4=$b4 b3=$b3 b2=$b2 b1=$b1 b0=$b0"
+    puts $fh ".param ithr=$ithr qcal=1500 ctest=9.25f"
     puts $fh {vdd VDD 0 {vdd}
 xch VDD 0 IN ITHR VCAL CLK RST_N EN TRIM_START TRIM_LOAD TI4 TI3 TI2 TI1 TI0
 + C7 C6 C5 C4 C3 C2 C1 C0 T4 T3 T2 T1 T0 BUSY SHO VTHL hawcs_channel
 xsen IN VDD 0 hawcs_sensor
-iq 0 IN pulse(0 {q*1.602e-19/10n*(1-issearch)} 20u 0.5n 0.5n 9.5n 1)
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCALS 0 {vdd-qcal*1.602e-19/ctest}
@@ -51,27 +49,25 @@ vclk CLKS 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
 rclk CLKS CLK 100
 vrst RSTS 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst RSTS RST_N 100
-vst STS 0 pwl(0 0 5u 0 5.001u {vdd*issearch} 6u {vdd*issearch} 6.001u 0)
+vst STS 0 pwl(0 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0)
 rst STS TRIM_START 100
-vld LDS 0 pwl(0 0 2u 0 2.001u {vdd*ld} 3u {vdd*ld} 3.001u 0)
-rld LDS TRIM_LOAD 100
-ven ENS 0 pwl(0 0 5u 0 5.001u {vdd*(1-issearch)})
-ren ENS EN 100
-vti4 TI4 0 {vdd*b4}
-vti3 TI3 0 {vdd*b3}
-vti2 TI2 0 {vdd*b2}
-vti1 TI1 0 {vdd*b1}
-vti0 TI0 0 {vdd*b0}}
+vld TRIM_LOAD 0 0
+ven EN 0 0
+vti4 TI4 0 0
+vti3 TI3 0 0
+vti2 TI2 0 0
+vti1 TI1 0 0
+vti0 TI0 0 0}
     # HIT held at its idle state (0) while the operating point is solved, released at t = 0 (the
     # hysteresis latch stops Newton at ff_hot; docs/design-notes.md)
     puts $fh ".ic v(xch.hit)=0"
-    puts $fh ".control\ntran 20n $tstop"
+    puts $fh ".control\ntran 20n 0.85m"
     puts $fh "let n = length(v(c0)) - 1\nlet bits = vector(14)"
     set k 0
     foreach nd {c7 c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 busy} { puts $fh "let bits\[$k\] = v($nd)\[n\]"; incr k }
     # a plot of its own, so that wrdata writes the 14 values and not the time axis
     puts $fh "setplot new\nlet bits = tran1.bits\nwrdata ${name}_bits.txt bits\nsetplot tran1"
-    if {$mode eq "search"} { puts $fh "wrdata ${name}_plate.txt v(xch.xafe.xinj.plate)" }
+    puts $fh "wrdata ${name}_plate.txt v(xch.xafe.xinj.plate)"
     puts $fh ".endc\n.end"
     close $fh
 }
@@ -82,10 +78,9 @@ proc run_deck {name} {
     if {[regexp -line {^(Error|ERROR)[^\n]*} $log m]} { die "$name: $m" }
     return [dict get [meas::read_wrdata [file join $dir ${name}_bits.txt] 1] y1]
 }
-proc count_of {bits} { global vdd; meas::bits_value [lrange $bits 0 7] $vdd }
 
 # 1. the search
-write_deck search search 0 0
+write_search_deck search
 set b [run_deck search]
 set code [meas::bits_value [lrange $b 8 12] $vdd]
 if {[meas::bits_value [lrange $b 13 13] $vdd] != 0} { die "BUSY still high at the end of the search" }
@@ -99,35 +94,30 @@ set swing [expr {1000*([tcl::mathfunc::max {*}$pv] - [tcl::mathfunc::min {*}$pv]
 # pulse of Q electrons from the strip model and a transient; HIT going high means counted. The bracket
 # is 200..4000 e- and nine halvings leave 7.4 e-; a point that stays at an end is printed as that end.
 proc write_thr_deck {name code} {
-    global root dir vdd
+    global root dir vdd ithr
     set fh [open [file join $dir $name.sp] w]
     puts $fh "* HAWCS trim bench: 50% points of the threshold at codes $code and 16"
     puts $fh ".include $::env(SIGNOFF_HEADER)"
     puts $fh ".include $::env(SIGNOFF_NETLIST)"
     puts $fh ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
     puts $fh ".include [file join $root benches lib sensor.spice]"
+    puts $fh ".param ithr=$ithr"
     puts $fh {vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
-* the test plate at VDD (TP low) and the five trim bits, each from a kit buffer as in the channel
-xtie 0 0 VDD VDD HI LO sky130_fd_sc_hd__conb_1
-xbtp LO 0 0 VDD VDD TP sky130_fd_sc_hd__buf_1
+* the test plate at VDD and the five trim bits through kit buffers, as in the channel; the loop sets B4..B0
+xlog VDD 0 B4 B3 B2 B1 B0 TP T4 T3 T2 T1 T0 hawcs_code_logic
 cw_tp TP 0 10f
 vb4 B4 0 0
 vb3 B3 0 0
 vb2 B2 0 0
 vb1 B1 0 0
 vb0 B0 0 0
-xbt4 B4 0 0 VDD VDD T4 sky130_fd_sc_hd__buf_1
-xbt3 B3 0 0 VDD VDD T3 sky130_fd_sc_hd__buf_1
-xbt2 B2 0 0 VDD VDD T2 sky130_fd_sc_hd__buf_1
-xbt1 B1 0 0 VDD VDD T1 sky130_fd_sc_hd__buf_1
-xbt0 B0 0 0 VDD VDD T0 sky130_fd_sc_hd__buf_1
 xsen IN VDD 0 hawcs_sensor
 * the strip's charge: a 10 ns current pulse of QE electrons (QE, a source that the loop alters)
 vqp QP 0 pulse(0 1 5u 0.5n 0.5n 9.5n 1)
 vqe QE 0 1500
 bq 0 IN i = v(QP)*v(QE)*1.602e-19/10n
-ithr VDD ITHR 100n
+ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
 .ic v(hit)=0}

@@ -3,8 +3,8 @@
 * Inputs reach it through adc_bridges with one threshold at mid-supply (0.9 V) and no unknown band: with
 * two thresholds, a slow edge passed through the bridge's unknown state, the RTL saw X, a clock edge through
 * X made two rising edges, and the HIT synchroniser could hold X and lose a count (docs/design-notes.md).
-* Every output leaves
-* through a dac_bridge with 1 ns edges into a kit buffer, so analog nets are driven by kit cells only.
+* Every output leaves through a dac_bridge with 1 ns edges into a kit buffer, so analog nets are driven by
+* kit cells only.
 * d_cosim maps the first node of each list to the vector's top bit.
 * The including deck defines the model hawcs_lg, because only the deck knows the vvp file's place:
 *   .model hawcs_lg d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/hawcs_logic_cosim.vvp"]

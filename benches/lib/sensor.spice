@@ -11,14 +11,19 @@ il   RET IN {il}
 rn   IN NX r='2*1.380649e-23*(temper+273.15)/(1.602e-19*max(il,1e-15))'
 enx  NX VSS IN VSS 1
 .ends hawcs_sensor
-* Static kit-cell drivers for a front end without the logic: test plate at VDD (TP low) and the trim
-* code given by ties (code 16 = 10000 unless a bench drives its own).
-.subckt hawcs_static_logic VDD VSS TP T4 T3 T2 T1 T0
+* Kit-cell drivers for a front end without the logic: the test plate at VDD (TP low, from a tie cell) and
+* the trim code T4..T0 from the levels on B4..B0, each through a kit buffer as in the channel.
+.subckt hawcs_code_logic VDD VSS B4 B3 B2 B1 B0 TP T4 T3 T2 T1 T0
 xtie VSS VSS VDD VDD HI LO sky130_fd_sc_hd__conb_1
 xbtp LO VSS VSS VDD VDD TP sky130_fd_sc_hd__buf_1
-xbt4 HI VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
-xbt3 LO VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
-xbt2 LO VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
-xbt1 LO VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
-xbt0 LO VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+xbt4 B4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+xbt3 B3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
+xbt2 B2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
+xbt1 B1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+xbt0 B0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+.ends hawcs_code_logic
+* The same with the mid code 16 (10000) from tie cells.
+.subckt hawcs_static_logic VDD VSS TP T4 T3 T2 T1 T0
+xtie VSS VSS VDD VDD HI LO sky130_fd_sc_hd__conb_1
+xcode VDD VSS HI LO LO LO LO TP T4 T3 T2 T1 T0 hawcs_code_logic
 .ends hawcs_static_logic

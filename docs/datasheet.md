@@ -6,7 +6,7 @@ at 3.62 eV a pair), SKY130 (sky130A), 1.8 V devices only.
 Every figure here is from a **schematic** simulation: ngspice 45 with the sky130A combined models, the
 cells netlisted from xschem, junction areas on every device and estimated wire loads. Each names its
 bench; all come from one sign-off run, `signoff run signoff/hawcs.toml` as `.ci/run` made it in a clean
-clone on 2026-12-23 (commit 342e1c3, verdict SIGNOFF OPEN: every built row met, the unbuilt parts
+clone on 2026-12-23 (commit 7c230bb, verdict SIGNOFF OPEN: every built row met, the unbuilt parts
 pending). No figure is from an extracted layout, and the real-number model is not built yet. Transient
 devices in ngspice are silent: ENC is an estimate from `.noise`, and the trimmed threshold dispersion is a
 noiseless mismatch run.
@@ -60,7 +60,7 @@ noiseless mismatch run.
 | SHO - VBL at the operating point (mV) | -4.36 | -2.20 | -4.81 | | op |
 | baseline holder current (nA) | 133.4 | 66.3 | 208.3 | 0 to 250 | op |
 | quiescent supply current, analog (uA) | 22.2 | 19.7 | 25.5 | | op |
-| settling from zero holder current (ms) | 39.1 | 11.0 | 69.8 | 100 | holder_start |
+| settling from zero holder current (ms) | 39.1 | 10.8 | 69.8 | 100 | holder_start |
 | SHO lag under a 0 to 0.35 nA leakage ramp in 100 ms (mV) | 4.8 | 2.6 | 5.3 | 10 | holder_ramp |
 
 The discriminator's 50% point lies about 290 e- above VTHL - VBL over the gain (SHO's baseline sits a few

@@ -3,7 +3,7 @@
 Each finding of the plan review (R1 to R10) and of the second review of the plan (cases 1 and 2), with
 the run that shows it and its result, or why it is still open. Figures are from schematic simulations:
 the sign-off run `signoff run signoff/hawcs.toml` that `.ci/run` made in a clean clone on 2026-12-23
-(commit 342e1c3; ngspice 45, sky130A combined models), unless a line says otherwise. Open items are also
+(commit 7c230bb; ngspice 45, sky130A combined models), unless a line says otherwise. Open items are also
 rows of signoff/pending.
 
 ## Plan review
@@ -25,5 +25,5 @@ rows of signoff/pending.
 
 | case | what was found | fix | run | result |
 |---|---|---|---|---|
-| 1 | the baseline holder latches off once SHO rises above its gate (a leakage rise, or a start from zero holder current), and the channel stops counting | a stuck timer in hawcs_shaper: 0.2 pF charged while SHO stays above the holder's gate and emptied when SHO falls under it; after tens of microseconds above the gate, longer than any pulse, it re-enables the integrator, which then slews at its own limited rate | project rows r_holder_start (holder_start.start_ms, from the holder's gate at VDD) and r_holder_ramp (holder_ramp.max_mv, leakage 0 to 0.35 nA over 100 ms) | start: 39.1 ms (tt), 11.0 ms (ss_cold), 69.8 ms (ff_hot), limit 100 ms. Ramp: largest SHO - VBL 4.8 / 2.6 / 5.3 mV, limit 10 mV |
+| 1 | the baseline holder latches off once SHO rises above its gate (a leakage rise, or a start from zero holder current), and the channel stops counting | a stuck timer in hawcs_shaper: 0.2 pF charged while SHO stays above the holder's gate and emptied when SHO falls under it; after tens of microseconds above the gate, longer than any pulse, it re-enables the integrator, which then slews at its own limited rate | project rows r_holder_start (holder_start.start_ms, from the holder's gate at VDD) and r_holder_ramp (holder_ramp.max_mv, leakage 0 to 0.35 nA over 100 ms) | start: 39.1 ms (tt), 10.8 ms (ss_cold), 69.8 ms (ff_hot), limit 100 ms. Ramp: largest SHO - VBL 4.8 / 2.6 / 5.3 mV, limit 10 mV |
 | 2 | COUNT can be cleared only by RST_N or a search, so a second exposure loses the loaded trim code or saturates | rtl/hawcs_logic.sv clears COUNT on the rising edge of EN and leaves TRIM as it is | logic bench, two exposures with a loaded code | fixed in the RTL. **Open:** the case belongs to the logic bench, which is not built yet |

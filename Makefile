@@ -14,10 +14,13 @@ export TMPDIR ?= /tmp
 
 all: netlist logic synth
 
-netlist: $(NETS)
+netlist: $(NETS) build/core/hawcs_core.spice
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $* build/xschem
+
+build/core/hawcs_core.spice: build/xschem/hawcs_csa.spice build/xschem/hawcs_rpz.spice build/xschem/hawcs_shaper.spice spice/hawcs_core.spice scripts/core_netlist.tcl
+	tclsh scripts/core_netlist.tcl $@
 
 logic: build/logic/hawcs_logic_cosim.vvp
 

@@ -3,6 +3,11 @@
 * current) sits between them. T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(X)/v(Y), Ti = i(into X)/i(into Y).
 * Every block of the front end is present and loads its neighbour.
 .include benches/lib/sensor.spice
+* the probe breaks a loop inside the core, so this deck wires the core's leaf schematics itself (xschem
+* netlists, with the core's estimated wire loads below) in place of the drawn core
+.include build/xschem/hawcs_csa.spice
+.include build/xschem/hawcs_rpz.spice
+.include build/xschem/hawcs_shaper.spice
 .param ithr=100n
 vdd VDD 0 {vdd}
 xbias VDD 0 VBP VBN VCP VCN VBL hawcs_bias

@@ -31,7 +31,7 @@ proc write_search_deck {name} {
     puts $fh ".include $::env(SIGNOFF_NETLIST)"
     # the kit's cells for the logic view's output buffers (the netlist holds those of the front end)
     puts $fh ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]"
-    foreach f {spice/hawcs_channel.spice benches/cosim/hawcs_logic_cosim.spice benches/lib/sensor.spice} {
+    foreach f {spice/hawcs_afe.spice spice/hawcs_channel.spice benches/cosim/hawcs_logic_cosim.spice benches/lib/sensor.spice} {
         puts $fh ".include [file join $root $f]"
     }
     puts $fh ".model hawcs_lg d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"

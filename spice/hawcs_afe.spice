@@ -1,7 +1,8 @@
 * hawcs_afe: the channel's analog front end, every analog block on transistors: bias, core (charge
 * amplifier, reset and pole-zero pair, shaper), test charge, discriminator and threshold DAC.
 * Its digital inputs (TP, T4..T0) come from the logic's kit cells; HIT goes to the logic.
-* One estimated wire-load capacitor per net between blocks (IN's inside the core, to VDD).
+* One estimated wire-load capacitor per net between blocks: IN's route from the bump to the core and the
+* test capacitor (shielded, to VDD) and SHO's from the core to the discriminator.
 * win and tau reach the core for the .noise sweeps of bench noise_opt.
 .subckt hawcs_afe VDD VSS IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL win=160 tau=1
 xbias VDD VSS VBP VBN VCP VCN VBL hawcs_bias
@@ -9,6 +10,8 @@ xcore VDD VSS IN SHO VBL VBP VBN VCP VCN hawcs_core win=win tau=tau
 xinj  VDD VSS IN VCAL TP hawcs_inj
 xdisc VDD VSS SHO VTHL VBN VBP HIT hawcs_disc
 xtdac VDD VSS ITHR VBL VBN VBP T4 T3 T2 T1 T0 VTHL hawcs_tdac
+cw_in   IN   VDD 30f
+cw_sho  SHO  VSS 10f
 cw_vbp  VBP  VDD 40f
 cw_vbn  VBN  VSS 40f
 cw_vcp  VCP  VDD 20f

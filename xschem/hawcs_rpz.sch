@@ -288,15 +288,17 @@ C {lab_pin.sym} 220 1660 0 1 {name=l_MFF_B lab=VDD}
 T {floor copy beside MF: 0.1 nA saturation
 current when the loop runs out; the loop still
 sets the total Vsd} 260 1620 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1660 0 0 {name=MPZF L=20 W=100 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1660 0 0 {name=MPZF[99:0] L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 640 1630 0 1 {name=l_MPZF_S lab=SHI}
-C {lab_pin.sym} 640 1690 0 1 {name=l_MPZF_D lab=CSAO}
-C {lab_pin.sym} 600 1660 0 0 {name=l_MPZF_G lab=VFL}
-C {lab_pin.sym} 640 1660 0 1 {name=l_MPZF_B lab=VDD}
-T {floor copy beside MPZ, 100 units in one device
-(its mismatch does not matter), keeps the
-pole-zero ratio} 680 1620 0 0 0.16 0.16 {}
+C {lab_pin.sym} 640 1630 0 1 {name=l_MPZF_99_0__S lab=SHI}
+C {lab_pin.sym} 640 1690 0 1 {name=l_MPZF_99_0__D lab=CSAO}
+C {lab_pin.sym} 600 1660 0 0 {name=l_MPZF_99_0__G lab=VFL}
+C {lab_pin.sym} 640 1660 0 1 {name=l_MPZF_99_0__B lab=VDD}
+T {floor copy beside MPZ: N = 100 repeated unit
+copies of MFF (review R12: one W = 100 um device
+in 10 um fingers gave 37 to 65% of 100 times MFF,
+narrow-width effects), so the pole-zero ratio
+holds at the floor too} 680 1620 0 0 0.16 0.16 {}

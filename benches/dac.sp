@@ -1,14 +1,15 @@
 * HAWCS trim DAC: the five trim inputs count through codes 0..31 (10 us a code from 15 us; code 0 before),
 * driven by tester sources through 1 kOhm into kit buffers; VTHL - VBL is written for dac_post.tcl,
 * which samples each code 0.5 us before it ends. A 3000 e- pulse at 5 us gives this corner's gain.
-.include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
 .param ithr=100n q=3000
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xsen IN VDD 0 hawcs_sensor
-iq 0 IN pulse(0 {q*1.602e-19/10n} 5u 0.5n 0.5n 9.5n 1)
+* the charge: a 10 ns current pulse through an ammeter, whose integral the post reads
+vqm QM IN 0
+iq 0 QM pulse(0 {q*1.602176634e-19/10n} 5u 0.5n 0.5n 9.5n 1)
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
@@ -31,6 +32,8 @@ xlog VDD 0 B4 B3 B2 B1 B0 TP T4 T3 T2 T1 T0 hawcs_code_logic
 .control
 tran 20n 340u
 wrdata dac_pulse.txt v(sho)
+let qin = integ(i(vqm))
+wrdata dac_q.txt qin
 let d = v(vthl) - v(xafe.vbl)
 wrdata dac_d.txt d
 .endc

@@ -2,7 +2,6 @@
 * transistors. Reset, a trim search (VCAL set for 1500 e-), then EN (COUNT cleared), then 64 pulses of
 * 3000 e- at 100 kHz from the strip model. The clock (5 MHz) and the control inputs come from tester
 * sources through 100 Ohm with 1 ns edges. COUNT, TRIM and BUSY at the end go to function_post.tcl.
-.include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include spice/hawcs_channel.spice
 .include benches/cosim/hawcs_logic_cosim.spice

@@ -2,7 +2,6 @@
 * starting settled with no strip leakage; the leakage then rises to 0.35 nA over 10..110 ms (it would lift
 * SHO by about 140 mV without the holder). The baseline must follow without latching above the gate.
 * SHO - VBL goes to holder_ramp_post.tcl.
-.include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
 .param ithr=100n

@@ -2,7 +2,6 @@
 * transistors; the holder's gate VH is held at VDD for the initial operating point (.ic), then released.
 * SHO starts near its top and must come back to VBL: the stuck timer re-enables the gated integrator,
 * which then slews at its limited rate. SHO - VBL goes to holder_start_post.tcl.
-.include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
 .param ithr=100n ilk=0.35n

@@ -1,6 +1,5 @@
 * HAWCS leakage: the SHO baseline with 0.35 nA of strip leakage minus without (holder and VGF loop at
 * their operating points); the stretch row baseline_shift reads shift_mv.
-.include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
 .param ithr=100n ilk=0.35n

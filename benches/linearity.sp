@@ -1,20 +1,23 @@
 * HAWCS linearity: 500, 1000, 2000, 3000, 4000, 5000 and 6000 e- from the strip model, one every 25 us
-* from 5 us (each has settled before the next); peaks in benches/meas/linearity_post.tcl.
-.include spice/hawcs_core.spice
+* from 5 us (each has settled before the next); peaks against the injected charges in
+* benches/meas/linearity_post.tcl.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=100n qe=1.602e-19
+.param ithr=100n qe=1.602176634e-19
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic
 xsen IN VDD 0 hawcs_sensor
-iq 0 IN pwl(0 0 5u 0 5.0005u {500*qe/10n} 5.0095u {500*qe/10n} 5.01u 0
-+ 30u 0 30.0005u {1000*qe/10n} 30.0095u {1000*qe/10n} 30.01u 0
-+ 55u 0 55.0005u {2000*qe/10n} 55.0095u {2000*qe/10n} 55.01u 0
-+ 80u 0 80.0005u {3000*qe/10n} 80.0095u {3000*qe/10n} 80.01u 0
-+ 105u 0 105.0005u {4000*qe/10n} 105.0095u {4000*qe/10n} 105.01u 0
-+ 130u 0 130.0005u {5000*qe/10n} 130.0095u {5000*qe/10n} 130.01u 0
-+ 155u 0 155.0005u {6000*qe/10n} 155.0095u {6000*qe/10n} 155.01u 0)
+* the charges: 10 ns current pulses (0.5 ns edges, so each carries exactly its charge) through an
+* ammeter whose integral the post reads
+vqm QM IN 0
+iq1 0 QM pulse(0 {500*qe/10n} 5u 0.5n 0.5n 9.5n 1)
+iq2 0 QM pulse(0 {1000*qe/10n} 30u 0.5n 0.5n 9.5n 1)
+iq3 0 QM pulse(0 {2000*qe/10n} 55u 0.5n 0.5n 9.5n 1)
+iq4 0 QM pulse(0 {3000*qe/10n} 80u 0.5n 0.5n 9.5n 1)
+iq5 0 QM pulse(0 {4000*qe/10n} 105u 0.5n 0.5n 9.5n 1)
+iq6 0 QM pulse(0 {5000*qe/10n} 130u 0.5n 0.5n 9.5n 1)
+iq7 0 QM pulse(0 {6000*qe/10n} 155u 0.5n 0.5n 9.5n 1)
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
@@ -24,5 +27,7 @@ vcal VCAL 0 {vdd}
 .control
 tran 10n 175u
 wrdata lin_sho.txt v(sho)
+let qin = integ(i(vqm))
+wrdata lin_q.txt qin
 .endc
 .end

@@ -1,7 +1,6 @@
 * HAWCS operating point: SHI - IN (review R1), the holder's current (R6), Mf's Vsd, the holder's baseline
 * offset, VTHL - VBL at code 16, quiescent supply current. Front end on transistors, static kit-cell
 * logic (plate at VDD, code 16), strip model on IN, ITHR from a tester source.
-.include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
 .param ithr=100n qcal=1500 ctest=9.25f

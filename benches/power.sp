@@ -1,7 +1,6 @@
 * HAWCS power: the whole channel with its logic mapped to sky130_fd_sc_hd by Yosys (make synth) and
 * simulated as the kit's transistors, counting 3000 e- pulses at 100 kHz with the 5 MHz clock running.
 * Supply current averaged over three pulse periods (10 to 40 us) by power_post.tcl.
-.include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include spice/hawcs_channel.spice
 .include build/synth/hawcs_logic.spice

@@ -2,7 +2,6 @@
 * and in 1 ms. The reference current is read as the voltage across the beta multiplier's resistor
 * (nets RA, RB of hawcs_bias); startup_post.tcl takes it 100 us after each ramp over its
 * operating-point value.
-.include spice/hawcs_core.spice
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
 .param ithr=100n tr=10u

@@ -1,29 +1,57 @@
-* HAWCS supply rejection: a 20 mVpp square ripple at 1 MHz with 2 ns edges on VDD from 30 us, centred on
-* the nominal supply (+10 mV, then -10 mV, ...), so that the ripple does not also move the supply's mean
-* (a mean step would charge the strip through its bias return, a different disturbance). The strip
-* returns to VDD through its board decoupling. d = SHO - VTHL is written for supply_post.tcl; a 3000 e-
-* pulse at 5 us gives the gain.
-.include spice/hawcs_core.spice
+* HAWCS supply rejection: 20 mVpp square ripples with 2 ns edges on VDD, centred on the nominal supply
+* (+10 mV, then -10 mV, ...), so that the ripple does not also move the supply's mean. Four transients,
+* each with a 3000 e- pulse at 5 us for its own gain and the ripple from 30 us:
+*   1. 1 MHz, the strip's return filtered to VDD on the board (1 MOhm and 10 nF, 10 ms: a board
+*      requirement of the datasheet): the specification's figure;
+*   2. 1 MHz, the return tied to VDD: the chip alone;
+*   3. 100 kHz, board return (review R14: the low-frequency path; no false HIT);
+*   4. 100 kHz, the chip alone.
+* d = SHO - VTHL, SHO, the injected charge and HIT of each run go to benches/meas/supply_post.tcl, which
+* reads each disturbance from the ripple's first edge.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=100n q=3000
+.param ithr=100n q=3000 frip=1meg rtie=1e15
 vdd VD1 0 {vdd}
-vrip VD2 VD1 pulse(0 0.02 30u 2n 2n 498n 1u)
+vrip VD2 VD1 pulse(0 0.02 30u 2n 2n {0.5/frip-2n} {1/frip})
 vofs VDD VD2 pwl(0 0 30u 0 30.002u -0.01)
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic
-xsen IN VDD 0 hawcs_sensor
-iq 0 IN pulse(0 {q*1.602e-19/10n} 5u 0.5n 0.5n 9.5n 1)
+xsen IN VDD 0 hawcs_sensor rtie={rtie}
+vqm QM IN 0
+iq 0 QM pulse(0 {q*1.602176634e-19/10n} 5u 0.5n 0.5n 9.5n 1)
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
 * HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
-* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (doc/design-notes.md)
 .ic v(hit)=0
 .control
-tran 2n 45u
-wrdata supply_pulse.txt v(sho)
+* 1. 1 MHz, board return
+tran 2n 45u 0 20n
 let d = v(sho) - v(vthl)
-wrdata supply_d.txt d
+let qin = integ(i(vqm))
+wrdata supply_1m_board.txt d v(sho) qin v(hit)
+* 2. 1 MHz, chip alone
+alterparam rtie=1
+reset
+tran 2n 45u 0 20n
+let d = v(sho) - v(vthl)
+let qin = integ(i(vqm))
+wrdata supply_1m_chip.txt d v(sho) qin v(hit)
+* 3. 100 kHz, board return
+alterparam frip=100k
+alterparam rtie=1e15
+reset
+tran 2n 80u 0 20n
+let d = v(sho) - v(vthl)
+let qin = integ(i(vqm))
+wrdata supply_100k_board.txt d v(sho) qin v(hit)
+* 4. 100 kHz, chip alone
+alterparam rtie=1
+reset
+tran 2n 80u 0 20n
+let d = v(sho) - v(vthl)
+let qin = integ(i(vqm))
+wrdata supply_100k_chip.txt d v(sho) qin v(hit)
 .endc
 .end

@@ -31,6 +31,46 @@ set neg [lmap v $yy {expr {2.2 - $v}}]
 fails "peaking time rejects a pulse of the wrong sign" { meas::peaking_time $tt $neg $t0 4e-6 14e-6 }
 fails "peak rejects an empty window" { meas::peak $tt $yy 20 21 }
 
+# --- charge_e / pulse_gain: a 10 ns pulse of 3000 e- integrated; a CR-RC of 69 mV peak over it
+set tq {}; set qq {}
+for {set k 0} {$k <= 200} {incr k} {
+    set tk [expr {4.9e-6 + $k*1e-9}]; lappend tq $tk
+    set f [expr {$tk < 5e-6 ? 0.0 : ($tk > 5.01e-6 ? 1.0 : ($tk-5e-6)/10e-9)}]
+    lappend qq [expr {$f*3000*1.602176634e-19}]
+}
+near "charge of 3000 e-" [meas::charge_e $tq $qq 4.95e-6 5.05e-6] 3000 1e-9
+fails "charge_e rejects a window before the charge" { meas::charge_e $tq $qq 4.9e-6 4.95e-6 }
+set g [meas::pulse_gain $tt $yy $t0 3000 [expr {$t0 + 10e-6}]]
+near "pulse gain = peak over charge" [dict get $g gain] [expr {0.07/3000}] 1e-4
+near "pulse gain: the charge halved doubles it" [dict get [meas::pulse_gain $tt $yy $t0 1500 [expr {$t0 + 10e-6}]] gain] [expr {0.07/1500}] 1e-4
+near "pulse gain: peaking time" [dict get $g tpeak] $tau 1e-2
+fails "pulse gain rejects a pulse of the wrong sign" { meas::pulse_gain $tt $neg $t0 3000 14e-6 }
+fails "pulse gain rejects a zero charge" { meas::pulse_gain $tt $yy $t0 0 14e-6 }
+
+# --- settled_levels: a plate at 1.80 V that goes to 1.774 V while c is high, with 30 mV glitches
+# right at each edge; the levels 100 ns before the edges are the settled ones
+set tp {}; set yp {}; set cp {}
+for {set k 0} {$k < 4000} {incr k} {
+    set tk [expr {$k*10e-9}]; lappend tp $tk
+    set ph [expr {int($tk/5e-6) % 2}]
+    lappend cp [expr {$ph ? 1.8 : 0.0}]
+    set edge [expr {fmod($tk, 5e-6) < 20e-9 && $k > 2}]
+    lappend yp [expr {($ph ? 1.774 : 1.80) + ($edge ? 0.03 : 0.0)}]
+}
+lassign [meas::settled_levels $tp $yp $cp 0.9 100e-9] hi lo
+near "settled level with c low" $hi 1.80 1e-9
+near "settled level with c high" $lo 1.774 1e-9
+check "settled swing is 26 mV, not the glitch's 56 mV" [expr {abs(($hi - $lo) - 0.026) < 1e-9}]
+fails "settled_levels needs edges" { meas::settled_levels $tp $yp [lmap v $cp {expr {0.0}}] 0.9 100e-9 }
+near "median of an even list" [meas::median {4 1 3 2}] 2.5 1e-12
+
+# --- rising_edges: a 0/1.8 V square of 5 periods from 0; edges at or after 3 us only
+set te {}; set ye {}
+for {set k 0} {$k < 1000} {incr k} { lappend te [expr {$k*10e-9}]; lappend ye [expr {(($k/100) % 2) ? 1.8 : 0.0}] }
+check "rising edges of a square: 5" [expr {[meas::rising_edges $te $ye 0.9 0] == 5}]
+check "rising edges after 3 us: 4 (at 3, 5, 7, 9 us)" [expr {[meas::rising_edges $te $ye 0.9 3e-6] == 4}]
+check "falling edges are not counted" [expr {[meas::rising_edges $te [lmap v $ye {expr {1.8 - $v}}] 0.9 0.5e-6] == 4}]
+
 # --- inl_pct: q = {1,2,3}, the middle peak raised by d: LS residual 2d/3, full scale 3 -> 200 d/9 %
 set d 0.09
 near "inl of one raised point" [meas::inl_pct {1 2 3} [list 1 [expr {2+$d}] 3]] [expr {200.0*$d/9}] 1e-9

@@ -198,13 +198,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 600 0 0 {name=CBP[1:0] model=cap_mim_m3_1
 C {lab_pin.sym} 2020 570 0 1 {name=l82 lab=VBP}
 C {lab_pin.sym} 2020 630 0 1 {name=l83 lab=VDD}
 T {filter C to VDD: VBP follows VDD (5.6 pF with load)} 2060 575 0 0 0.2 0.2 {}
-T {VCP: lvt cascode source 0.2 V below VDD} 2960 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 3020 -200 0 0 {name=RCP[6:0] W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3020 -230 0 1 {name=l84 lab=VDD,rcp[5:0]}
-C {lab_pin.sym} 3020 -170 0 1 {name=l85 lab=rcp[5:0],SCP}
+T {VCP: lvt cascode gate, sources 0.25 V below VDD} 2960 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 3020 -200 0 0 {name=RCP[14:0] W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3020 -230 0 1 {name=l84 lab=VDD,rcp[13:0]}
+C {lab_pin.sym} 3020 -170 0 1 {name=l85 lab=rcp[13:0],SCP}
 C {lab_pin.sym} 3000 -200 0 0 {name=l86 lab=VDD}
-T {7 segments: 2*I*Rcp = (2*7/10)*dV = 0.2 V, a ratio
-of resistors (flat over corners); over an n-well on VDD} 3060 -225 0 0 0.2 0.2 {}
+T {15 segments: 2*I*Rcp = (2*15/10)*dV = 0.37 V, a ratio
+of resistors (flat over corners); over an n-well on VDD.
+With the L=2 input cascodes of the CSA and A2 (review R14)
+their sources sit 0.25 V under VDD} 3060 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -40 0 0 {name=MCP1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

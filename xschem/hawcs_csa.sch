@@ -30,7 +30,7 @@ width (bench noise_opt): 1/f falls with gate
 area, white noise rises with Cgs; lvt keeps IN
 0.2-0.6 V under VDD; 25 fingers of 6.4 um, the
 shaper copies 4 of them} 260 60 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=0.5 W=26 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=2 W=52 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -39,9 +39,12 @@ C {lab_pin.sym} 640 70 0 1 {name=l_M2_S lab=X1}
 C {lab_pin.sym} 640 130 0 1 {name=l_M2_D lab=F}
 C {lab_pin.sym} 600 100 0 0 {name=l_M2_G lab=VCP}
 C {lab_pin.sym} 640 100 0 1 {name=l_M2_B lab=VDD}
-T {input cascode at the VCP density (4 um per
-uA): X1 sits 0.2 V under VDD, so the input
-drain rides VDD (review R4)} 680 60 0 0 0.16 0.16 {}
+T {input cascode, L=2: the fold node F is held
+from VSS, so M2 sees VDD's ripple across it;
+its gain (gm ro, 3x that of L=0.5) keeps X1,
+the input's drain, on VDD (review R14: L=0.5
+left 30 mV/V at X1 and 1.4 mV/V at IN, 340 e-
+for a 20 mV step); X1 sits 0.25 V under VDD} 680 60 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=MPB L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

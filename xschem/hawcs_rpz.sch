@@ -243,10 +243,11 @@ off and CSAO railed low, and it holds VGF
 within one lvt threshold of CSAO, so Mf
 conducts and the amplifier pulls itself out at
 once} 1520 1100 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1400 0 0 {name=CG[3:0] model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1370 0 0 {name=l_CG_3_0__c0 lab=VGF}
-C {lab_pin.sym} 200 1430 0 0 {name=l_CG_3_0__c1 lab=VDD}
-T {four 2.5 pF MIM units, 10 pF from VGF to VDD:
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1400 0 0 {name=CG[7:0] model=cap_mim_m3_1 W=24.75 L=24.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 1370 0 0 {name=l_CG_7_0__c0 lab=VGF}
+C {lab_pin.sym} 200 1430 0 0 {name=l_CG_7_0__c1 lab=VDD}
+T {eight 1.25 pF MIM units (24.75 um: the kit's
+MIM cell stops at 30 um), 10 pF from VGF to VDD:
 integrator of the loop, and VGF rides VDD (Mf
 gate, review R4)} 260 1360 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1400 0 0 {name=FD L=20 W=1 nf=1 mult=1

@@ -34,7 +34,7 @@ C {lab_pin.sym} 220 100 0 1 {name=l_M1_B lab=VDD}
 T {A2 input: 4 of the 25 CSA input fingers, same
 L, 1 uA (1/6.25 of the CSA current), same
 density: SHI - IN within 5 mV (review R1)} 260 60 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -43,8 +43,8 @@ C {lab_pin.sym} 640 70 0 1 {name=l_M2_S lab=X1}
 C {lab_pin.sym} 640 130 0 1 {name=l_M2_D lab=F}
 C {lab_pin.sym} 600 100 0 0 {name=l_M2_G lab=VCP}
 C {lab_pin.sym} 640 100 0 1 {name=l_M2_B lab=VDD}
-T {input cascode at the VCP density (review R4,
-as in the CSA)} 680 60 0 0 0.16 0.16 {}
+T {input cascode, L=2 at the CSA cascode's
+density (review R14, as in the CSA)} 680 60 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=MPB L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

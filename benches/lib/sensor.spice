@@ -1,14 +1,20 @@
 * Bench model of the p-on-n silicon strip: 1.3 pF to its bias return, 0.35 nA of leakage into IN with
-* its shot noise 2qIL. The return is the board's bias line, decoupled to VDD (as on the board), so the
-* strip rides the supply. The noise comes from a resistor of 2kT/(q IL) whose far end is driven to IN's
-* own voltage (no signal current), so only its noise current, 4kT/R = 2qIL, reaches IN.
-.subckt hawcs_sensor IN VDD VSS il=0.35n cdet=1.3p
+* its shot noise 2qIL. The return is the board's bias line: 1 MOhm from the bias supply and 10 nF to VDD,
+* a 10 ms filter (a board requirement of the datasheet), so the strip rides VDD's ripple.
+* The shot noise comes from a true resistor R = 2kT/(q IL) whose far end is driven to IN's own voltage
+* (no signal current), so only its noise current 4kT/R = 2qIL reaches IN. R follows the absolute
+* temperature through its first-order coefficient, tc1 = 1/300.15 K at ngspice's TNOM of 27 C, so
+* 4kT/R stays 2qIL at every corner. (Written with temper in its value, ngspice turns it into a
+* B-source, which is silent in .noise.) The noise bench checks that rn is in the noise summary.
+.subckt hawcs_sensor IN VDD VSS il=0.35n cdet=1.3p rtie=1e15
 cdet IN RET {cdet}
 cdec RET VDD 10n
-rhv  RET HV 10k
+rhv  RET HV 1meg
+* rtie: the return tied to VDD (1 Ohm) for the chip-alone figures of bench supply; open (1e15) otherwise
+rtie RET VDD {rtie}
 vhv  HV VSS dc {vdd}
 il   RET IN {il}
-rn   IN NX r='2*1.380649e-23*(temper+273.15)/(1.602e-19*max(il,1e-15))'
+rn   IN NX {2*1.380649e-23*300.15/(1.602176634e-19*max(il,1e-15))} tc1={1/300.15}
 enx  NX VSS IN VSS 1
 .ends hawcs_sensor
 * Kit-cell drivers for a front end without the logic: the test plate at VDD (TP low, from a tie cell) and

@@ -1,14 +1,13 @@
 # dac: VTHL - VBL sampled 0.5 us before the end of each code's 10 us (code k from 15 us + 10 us k; code 0
 # from the start), steps between adjacent codes, the largest in electrons of this corner (gain from the
-# deck's 3000 e- pulse). Also the mid-code threshold, the smallest step (negative: not monotonic) and
+# deck's 3000 e- pulse, its charge integrated from the source). Also the mid-code threshold, the smallest step (negative: not monotonic) and
 # the trim range.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 post_main {
     set p [meas::read_wrdata [run_file dac_pulse.txt] 1]
-    set t [dict get $p x]; set v [dict get $p y1]
-    set base [meas::at $t $v 4.9e-6]
-    lassign [meas::peak $t $v 5.005e-6 14e-6] tp vp
-    set gain [expr {($vp - $base)/3000.0}]
+    set qd [meas::read_wrdata [run_file dac_q.txt] 1]
+    set q [meas::charge_e [dict get $qd x] [dict get $qd y1] 4.9e-6 5.1e-6]
+    set gain [dict get [meas::pulse_gain [dict get $p x] [dict get $p y1] 5.005e-6 $q 14e-6] gain]
     set d [meas::read_wrdata [run_file dac_d.txt] 1]
     set td [dict get $d x]; set vd [dict get $d y1]
     set vth {}

@@ -201,6 +201,65 @@ proc meas::mean {t y t1 t2} {
     return [expr {$s/($t2-$t1)}]
 }
 
+# Charge in electrons that a deck injected: q is its integral of the source's current (coulombs, as
+# written by `let q = integ(i(vqm))`), read as the change from t1 (before the charge) to t2 (after it).
+proc meas::charge_e {t q t1 t2} {
+    if {$t2 <= $t1} { error "charge_e: t2 must follow t1" }
+    set c [expr {([meas::at $t $q $t2] - [meas::at $t $q $t1])/1.602176634e-19}]
+    if {$c <= 0} { error "charge_e: no positive charge between $t1 and $t2" }
+    return $c
+}
+
+# Gain of a pulse: the peak of y in [t_mid, t_end] above its value 0.1 us before the charge's midpoint
+# t_mid, over the charge in electrons (measured by the deck, see charge_e). Returns a dict:
+# gain (V per electron), amp (V), tpeak (s from t_mid).
+proc meas::pulse_gain {t y t_mid q_e t_end} {
+    if {![string is double -strict $q_e] || $q_e <= 0} { error "pulse_gain: the charge must be positive, got $q_e" }
+    set base [meas::at $t $y [expr {$t_mid - 0.1e-6}]]
+    lassign [meas::peak $t $y $t_mid $t_end] tp yp
+    set amp [expr {$yp - $base}]
+    if {$amp <= 0} { error "pulse_gain: no positive pulse after $t_mid" }
+    return [dict create gain [expr {$amp/$q_e}] amp $amp tpeak [expr {$tp - $t_mid}]]
+}
+
+# Settled levels of a two-level signal y (a test plate): for each edge of the control c (crossing
+# c_thr), the value of y a time `lead` before the edge, when it has settled. Returns {high low}: the
+# medians of y before c's rising and before c's falling edges (y's level while c was low, and while c
+# was high). Fails with fewer than one edge of each kind.
+proc meas::settled_levels {t y c c_thr lead} {
+    meas::_check_xy settled_levels $t $y
+    if {[llength $c] != [llength $t]} { error "settled_levels: control has [llength $c] points" }
+    set before_rise {}; set before_fall {}
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set c0 [lindex $c [expr {$i-1}]]; set c1 [lindex $c $i]
+        if {($c0 < $c_thr) == ($c1 < $c_thr)} continue
+        set te [lindex $t $i]
+        if {$te - $lead < [lindex $t 0]} continue
+        set v [meas::at $t $y [expr {$te - $lead}]]
+        if {$c1 >= $c_thr} { lappend before_rise $v } else { lappend before_fall $v }
+    }
+    if {![llength $before_rise] || ![llength $before_fall]} { error "settled_levels: no edge of each kind" }
+    return [list [meas::median $before_rise] [meas::median $before_fall]]
+}
+
+proc meas::median {xs} {
+    if {![llength $xs]} { error "median: no values" }
+    set s [lsort -real $xs]; set n [llength $s]
+    if {$n % 2} { return [lindex $s [expr {$n/2}]] }
+    return [expr {0.5*([lindex $s [expr {$n/2-1}]] + [lindex $s [expr {$n/2}]])}]
+}
+
+# Rising crossings of y through thr at or after t_from (a logic output's edges).
+proc meas::rising_edges {t y thr t_from} {
+    meas::_check_xy rising_edges $t $y
+    set n 0
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        if {[lindex $t $i] < $t_from} continue
+        if {[lindex $y [expr {$i-1}]] < $thr && [lindex $y $i] >= $thr} { incr n }
+    }
+    return $n
+}
+
 # Prints a figure as signoff reads it.
 proc meas::figure {name value} {
     if {![string is double -strict $value]} { error "figure $name: not a number: $value" }

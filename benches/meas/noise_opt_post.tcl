@@ -3,10 +3,9 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc enc_point {tag} {
     set p [meas::read_wrdata [run_file ${tag}_pulse.txt] 1]
-    set t [dict get $p x]; set v [dict get $p y1]
-    set base [meas::at $t $v 4.9e-6]
-    lassign [meas::peak $t $v 5.005e-6 15e-6] tp vp
-    set gain [expr {($vp - $base)/3000.0}]
+    set qd [meas::read_wrdata [run_file ${tag}_q.txt] 1]
+    set q [meas::charge_e [dict get $qd x] [dict get $qd y1] 4.9e-6 5.1e-6]
+    set gain [dict get [meas::pulse_gain [dict get $p x] [dict get $p y1] 5.005e-6 $q 15e-6] gain]
     set n [meas::read_wrdata [run_file ${tag}_spec.txt] 1]
     return [meas::enc [dict get $n x] [dict get $n y1] $gain]
 }

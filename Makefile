@@ -5,12 +5,13 @@
 #   make signoff    signoff run signoff/hawcs.toml (every bench, every corner)
 #   make check      all of the above, as CI runs it
 #   make plots      the datasheet's plots (docs/img) from the last signoff run's records
+#   make layout     the drawn core (layout/hawcs_core.tcl in Magic): build/layout/hawcs_core.gds
 
 CELLS   := hawcs_csa hawcs_rpz hawcs_shaper hawcs_inj hawcs_disc hawcs_tdac hawcs_bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist logic synth test channel signoff check plots clean
+.PHONY: all netlist logic synth test channel signoff check plots layout clean
 
 all: netlist logic synth
 
@@ -45,6 +46,13 @@ signoff: all
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 	signoff run signoff/hawcs.toml
+
+layout: build/layout/hawcs_core.gds
+
+build/layout/hawcs_core.gds: layout/hawcs_core.tcl build/core/hawcs_core.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hawcs_core.tcl </dev/null
+	test -f $@
 
 plots:
 	tclsh scripts/plot.tcl build/signoff/hawcs/spec docs/img

@@ -71,6 +71,16 @@ check "rising edges of a square: 5" [expr {[meas::rising_edges $te $ye 0.9 0] ==
 check "rising edges after 3 us: 4 (at 3, 5, 7, 9 us)" [expr {[meas::rising_edges $te $ye 0.9 3e-6] == 4}]
 check "falling edges are not counted" [expr {[meas::rising_edges $te [lmap v $ye {expr {1.8 - $v}}] 0.9 0.5e-6] == 4}]
 
+# --- sat_margin / read_show_blocks: the larger of vdsat and the overdrive counts, in either order
+near "margin with the model's vdsat larger" [meas::sat_margin 0.25 0.058 0.413 0.466] 0.192 1e-9
+near "margin with the overdrive larger" [meas::sat_margin 0.193 0.062 0.729 0.621] 0.085 1e-9
+near "margin of a PMOS (negative values)" [meas::sat_margin -0.193 -0.062 -0.729 -0.621] 0.085 1e-9
+set sb [meas::read_show_blocks [file join [file dirname [info script]] cases show_blocks.txt] {vds vdsat vgs vth gds}]
+check "show blocks: two devices, names and roles" [expr {[llength $sb] == 2 && [lindex $sb 1 0] eq "xcore.xcsa.xms" && [lindex $sb 1 1] eq "sat"}]
+near "show blocks: a value read" [dict get [lindex $sb 1 2] vgs] 0.729 1e-12
+fails "show blocks: a missing vth fails" { meas::read_show_blocks [file join [file dirname [info script]] cases show_blocks_garbled.txt] {vds vdsat vgs vth gds} }
+fails "show blocks: a missing file fails" { meas::read_show_blocks [file join [file dirname [info script]] cases no_such.txt] {vds} }
+
 # --- inl_pct: q = {1,2,3}, the middle peak raised by d: LS residual 2d/3, full scale 3 -> 200 d/9 %
 set d 0.09
 near "inl of one raised point" [meas::inl_pct {1 2 3} [list 1 [expr {2+$d}] 3]] [expr {200.0*$d/9}] 1e-9

@@ -56,14 +56,14 @@ C {lab_pin.sym} 1020 100 0 0 {name=l_MPB_G lab=VBP}
 C {lab_pin.sym} 1060 100 0 1 {name=l_MPB_B lab=VDD}
 T {one bias unit (0.5 uA) for the sink mirror and
 the fold cascode gate} 1100 60 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1460 100 0 0 {name=RC W=0.35 L=100.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1460 100 0 0 {name=RC W=0.35 L=460 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1460 70 0 0 {name=l_RC_P lab=VCNL}
 C {lab_pin.sym} 1460 130 0 0 {name=l_RC_M lab=ND}
 C {lab_pin.sym} 1440 100 0 0 {name=l_RC_B lab=VSS}
 T {100 kOhm: 50 mV over the diode gate lifts the
 cascode gate so F sits about 0.4 V up, the
 room the degenerated sink needs} 1520 60 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MD L=2 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MD L=2 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1480 390 0 1 {name=l_CF2_S lab=VSS}
 C {lab_pin.sym} 1440 360 0 0 {name=l_CF2_G lab=NDF}
 C {lab_pin.sym} 1480 360 0 1 {name=l_CF2_B lab=VSS}
 T {MOS capacitor, about 10 pF on the sink gate} 1520 320 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 620 0 0 {name=MS L=2 W=6.5 nf=13 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 620 0 0 {name=MS L=2 W=52 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -55,7 +55,7 @@ C {lab_pin.sym} 1060 130 0 1 {name=l_MPB_D lab=ND}
 C {lab_pin.sym} 1020 100 0 0 {name=l_MPB_G lab=VBP}
 C {lab_pin.sym} 1060 100 0 1 {name=l_MPB_B lab=VDD}
 T {one bias unit for the sink mirror} 1100 60 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 100 0 0 {name=MD L=10 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1460 100 0 0 {name=MD L=10 W=24 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -64,8 +64,8 @@ C {lab_pin.sym} 1480 70 0 1 {name=l_MD_D lab=ND}
 C {lab_pin.sym} 1480 130 0 1 {name=l_MD_S lab=VSS}
 C {lab_pin.sym} 1440 100 0 0 {name=l_MD_G lab=ND}
 C {lab_pin.sym} 1480 100 0 1 {name=l_MD_B lab=VSS}
-T {sink mirror diode} 1520 60 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MS L=10 W=2.27 nf=1 mult=1
+T {sink mirror diode, 24 unit fingers} 1520 60 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MS L=10 W=64 nf=64 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -74,8 +74,13 @@ C {lab_pin.sym} 220 330 0 1 {name=l_MS_D lab=F}
 C {lab_pin.sym} 220 390 0 1 {name=l_MS_S lab=VSS}
 C {lab_pin.sym} 180 360 0 0 {name=l_MS_G lab=ND}
 C {lab_pin.sym} 220 360 0 1 {name=l_MS_B lab=VSS}
-T {fold sink, 1.25 uA; W sets the A2 current
-ratio to the CSA (checked at three corners)} 260 320 0 0 0.16 0.16 {}
+T {fold sink, 64 unit fingers against the diode's
+24 (1 um each; unequal widths gave the narrow-width
+error): A2's input at the CSA input's density, so
+SHI - IN is under 0.3 mV at three corners and Mpz
+copies Mf's large-signal current (review R17: 0.9
+mV left a slow tail after each pulse); sink wide
+for 100 mV of headroom (R15)} 260 320 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 360 0 0 {name=M4 L=0.5 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,7 +165,7 @@ C {lab_pin.sym} 1460 850 0 0 {name=l_C2_c0 lab=SHO}
 C {lab_pin.sym} 1460 910 0 0 {name=l_C2_c1 lab=VDD}
 T {C2 0.5 pF to VDD: R2*C2 = 0.72 us; SHO rides
 VDD} 1520 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1140 0 0 {name=MH L=20 W=0.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1140 0 0 {name=MH L=4 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -169,9 +174,13 @@ C {lab_pin.sym} 220 1110 0 1 {name=l_MH_S lab=VDD}
 C {lab_pin.sym} 220 1170 0 1 {name=l_MH_D lab=SHI}
 C {lab_pin.sym} 180 1140 0 0 {name=l_MH_G lab=VH}
 C {lab_pin.sym} 220 1140 0 1 {name=l_MH_B lab=VDD}
-T {holder output: long lvt PMOS, 0 to 400 nA into
-SHI (about 150 nA at tt: N*IL plus (SHI -
-VBL)/Rsh, review R6)} 260 1100 0 0 0.16 0.16 {}
+T {holder output: lvt PMOS W/L = 5, up to 500 nA
+into SHI (N*IL plus (SHI - VBL)/Rsh: 135 nA at tt
+with 0.35 nA, about 450 nA with 3 nA of leakage),
+saturated within the 0.25 V that SHI leaves under
+VDD at ff_hot (review R15; W=0.6 L=20 sat in
+triode). Its noise current into SHI counts 1/N^2
+at the input: under 2% of the ENC at 500 nA} 260 1100 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1140 0 0 {name=CH L=20 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -232,39 +241,34 @@ C {lab_pin.sym} 1060 1370 0 1 {name=l_HNT_D lab=HT}
 C {lab_pin.sym} 1060 1430 0 1 {name=l_HNT_S lab=VSS}
 C {lab_pin.sym} 1020 1400 0 0 {name=l_HNT_G lab=HA2}
 C {lab_pin.sym} 1060 1400 0 1 {name=l_HNT_B lab=VSS}
-T {integrator tail, 1 to 2 nA} 1100 1360 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1400 0 0 {name=HNE L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1370 0 1 {name=l_HNE_D lab=HTE}
-C {lab_pin.sym} 1480 1430 0 1 {name=l_HNE_S lab=HT}
-C {lab_pin.sym} 1440 1400 0 0 {name=l_HNE_G lab=EN}
-C {lab_pin.sym} 1480 1400 0 1 {name=l_HNE_B lab=VSS}
-T {enable: the tail is cut while SHO is above the
-gate (a pulse), unless the stuck timer has run
-out} 1520 1360 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1660 0 0 {name=HMA L=4 W=2 nf=1 mult=1
+T {integrator tail, 1 to 2 nA, never cut: a tail
+switched off at each pulse left the L=20 mirrors
+recovering for tens of us, a net 75 pA out of VH
+and a threshold that climbed with rate (R17)} 1100 1360 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1660 0 0 {name=HMA L=4 W=6 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1630 0 1 {name=l_HMA_D lab=HOA}
-C {lab_pin.sym} 220 1690 0 1 {name=l_HMA_S lab=HTE}
-C {lab_pin.sym} 180 1660 0 0 {name=l_HMA_G lab=SHO}
+C {lab_pin.sym} 220 1690 0 1 {name=l_HMA_S lab=HT}
+C {lab_pin.sym} 180 1660 0 0 {name=l_HMA_G lab=SI}
 C {lab_pin.sym} 220 1660 0 1 {name=l_HMA_B lab=VSS}
-T {integrator pair, SHO side} 260 1620 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1660 0 0 {name=HMB L=4 W=2 nf=1 mult=1
+T {integrator pair, SHO side: its gate SI is SHO
+while EN is high, VBL while it is low; 6 unit
+fingers against the VBL side's 7 cancel the
+output mirrors' Vds mismatch (SHO - VBL within
+2 mV at three corners; 8 mV with equal pairs)} 260 1620 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1660 0 0 {name=HMB L=4 W=7 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1630 0 1 {name=l_HMB_D lab=HOB}
-C {lab_pin.sym} 640 1690 0 1 {name=l_HMB_S lab=HTE}
-C {lab_pin.sym} 600 1660 0 0 {name=l_HMB_G lab=VBL}
+C {lab_pin.sym} 640 1690 0 1 {name=l_HMB_S lab=HT}
+C {lab_pin.sym} 600 1660 0 0 {name=l_HMB_G lab=VBLF}
 C {lab_pin.sym} 640 1660 0 1 {name=l_HMB_B lab=VSS}
-T {integrator pair, VBL side} 680 1620 0 0 0.16 0.16 {}
+T {integrator pair, VBL side, 7 unit fingers} 680 1620 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1660 0 0 {name=HLA L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -286,7 +290,7 @@ C {lab_pin.sym} 1480 1690 0 1 {name=l_HLB_D lab=HOB}
 C {lab_pin.sym} 1440 1660 0 0 {name=l_HLB_G lab=HOB}
 C {lab_pin.sym} 1480 1660 0 1 {name=l_HLB_B lab=VDD}
 T {load, VBL side} 1520 1620 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=HLA2 L=20 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 1920 0 0 {name=HLA2 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -295,7 +299,9 @@ C {lab_pin.sym} 220 1890 0 1 {name=l_HLA2_S lab=VDD}
 C {lab_pin.sym} 220 1950 0 1 {name=l_HLA2_D lab=HOC}
 C {lab_pin.sym} 180 1920 0 0 {name=l_HLA2_G lab=HOA}
 C {lab_pin.sym} 220 1920 0 1 {name=l_HLA2_B lab=VDD}
-T {SHO side mirrored down} 260 1880 0 0 0.16 0.16 {}
+T {SHO side, mirrored 1:1 by a unit copy (W=0.42
+against W=2 made about 2.4x, not 0.21x, and a
+4 to 10 mV offset between the two sides)} 260 1880 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1920 0 0 {name=HNC L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -317,7 +323,7 @@ C {lab_pin.sym} 1020 1920 0 0 {name=l_HNO_G lab=HOC}
 C {lab_pin.sym} 1060 1920 0 1 {name=l_HNO_B lab=VSS}
 T {sinks from VH when SHO is above VBL: more
 holder current, A2O and SHO go down} 1100 1880 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1920 0 0 {name=HPO L=20 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1920 0 0 {name=HPO L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -326,8 +332,9 @@ C {lab_pin.sym} 1480 1890 0 1 {name=l_HPO_S lab=VDD}
 C {lab_pin.sym} 1480 1950 0 1 {name=l_HPO_D lab=VH}
 C {lab_pin.sym} 1440 1920 0 0 {name=l_HPO_G lab=HOB}
 C {lab_pin.sym} 1480 1920 0 1 {name=l_HPO_B lab=VDD}
-T {sources into VH when SHO is below VBL} 1520 1880 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2180 0 0 {name=GNT L=20 W=0.5 nf=1 mult=1
+T {sources into VH when SHO is below VBL (1:1 from
+the VBL side, a unit copy)} 1520 1880 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2180 0 0 {name=GNT L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -336,28 +343,36 @@ C {lab_pin.sym} 220 2150 0 1 {name=l_GNT_D lab=GT}
 C {lab_pin.sym} 220 2210 0 1 {name=l_GNT_S lab=VSS}
 C {lab_pin.sym} 180 2180 0 0 {name=l_GNT_G lab=VBN}
 C {lab_pin.sym} 220 2180 0 1 {name=l_GNT_B lab=VSS}
-T {gate comparator tail, about 26 nA} 260 2140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2180 0 0 {name=GM1 L=2 W=2 nf=1 mult=1
+T {gate comparator tail, half a VBN unit (0.25 uA):
+the gate closes within tens of ns of SHO crossing
+it (at 26 nA it took hundreds, and the integrator
+took in each pulse's leading edge: review R17)} 260 2140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2180 0 0 {name=GM1 L=2 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2150 0 1 {name=l_GM1_D lab=GC}
 C {lab_pin.sym} 640 2210 0 1 {name=l_GM1_S lab=GT}
-C {lab_pin.sym} 600 2180 0 0 {name=l_GM1_G lab=SHO}
+C {lab_pin.sym} 600 2180 0 0 {name=l_GM1_G lab=A2O}
 C {lab_pin.sym} 640 2180 0 1 {name=l_GM1_B lab=VSS}
-T {gate pair, SHO side} 680 2140 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2180 0 0 {name=GM2 L=2 W=2.8 nf=1 mult=1
+T {gate pair, A2O side: A2O carries the CR pulse
+ahead of SHO's RC, and its DC is SHO's; a load
+here does not touch SHO} 680 2140 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2180 0 0 {name=GM2 L=2 W=5 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2150 0 1 {name=l_GM2_D lab=GD}
 C {lab_pin.sym} 1060 2210 0 1 {name=l_GM2_S lab=GT}
-C {lab_pin.sym} 1020 2180 0 0 {name=l_GM2_G lab=VBL}
+C {lab_pin.sym} 1020 2180 0 0 {name=l_GM2_G lab=VBLF}
 C {lab_pin.sym} 1060 2180 0 1 {name=l_GM2_B lab=VSS}
-T {VBL side 1.4 times wider: the gate trips at
-SHO = VBL + nUT ln 1.4, about 12 mV} 1100 2140 0 0 0.16 0.16 {}
+T {VBL side 5 unit fingers against 4: the gate
+trips at SHO = VBL + nUT ln 1.25, about 8 mV
+(3 of the 1500 e- threshold's 35 mV); with the
+hold-off, a pulse's tail under the gate is not
+integrated (review R17)} 1100 2140 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2180 0 0 {name=GL1 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -427,7 +442,136 @@ C {lab_pin.sym} 1420 2700 0 0 {name=l_TI1_A lab=T}
 C {lab_pin.sym} 1500 2700 0 1 {name=l_TI1_Y lab=STB}
 T {STB low: stuck above the gate} 1520 2660 0 0 0.16 0.16 {}
 C {sky130_stdcells/nand2_1.sym} 200 2960 0 0 {name=XTNA VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 140 2940 0 0 {name=l_TNA_A lab=G}
+C {lab_pin.sym} 140 2940 0 0 {name=l_TNA_A lab=HOLD}
 C {lab_pin.sym} 140 2980 0 0 {name=l_TNA_B lab=STB}
 C {lab_pin.sym} 260 2960 0 1 {name=l_TNA_Y lab=EN}
-T {EN = not G, or stuck} 260 2920 0 0 0.16 0.16 {}
+T {EN = not HOLD, or stuck} 260 2920 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3220 0 0 {name=SWS L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 3250 0 1 {name=l_SWS_D lab=SS1}
+C {lab_pin.sym} 220 3190 0 1 {name=l_SWS_S lab=A2O}
+C {lab_pin.sym} 180 3220 0 0 {name=l_SWS_G lab=ENB}
+C {lab_pin.sym} 220 3220 0 1 {name=l_SWS_B lab=VDD}
+T {input switch: SI follows A2O (SHO's DC) while
+EN is high (lvt: on with 1 V of Vsg at ss_cold);
+its charge goes into A2O's follower, not SHO} 260 3180 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3220 0 0 {name=SWV L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 3250 0 1 {name=l_SWV_D lab=SI}
+C {lab_pin.sym} 640 3190 0 1 {name=l_SWV_S lab=VBLF}
+C {lab_pin.sym} 600 3220 0 0 {name=l_SWV_G lab=EN}
+C {lab_pin.sym} 640 3220 0 1 {name=l_SWV_B lab=VDD}
+T {SI on VBLF while EN is low: the integrator sees
+no input, and stays biased} 680 3180 0 0 0.16 0.16 {}
+C {sky130_stdcells/inv_1.sym} 1040 3220 0 0 {name=XENI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1000 3220 0 0 {name=l_XENI_A lab=EN}
+C {lab_pin.sym} 1080 3220 0 1 {name=l_XENI_Y lab=ENB}
+T {ENB, the complement of EN} 1100 3180 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3480 0 0 {name=HOP L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3510 0 1 {name=l_HOP_D lab=H}
+C {lab_pin.sym} 220 3450 0 1 {name=l_HOP_S lab=VDD}
+C {lab_pin.sym} 180 3480 0 0 {name=l_HOP_G lab=GB}
+C {lab_pin.sym} 220 3480 0 1 {name=l_HOP_B lab=VDD}
+T {hold-off: H to VDD while G is high (a pulse)} 260 3440 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3480 0 0 {name=HOS L=20 W=1 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 3450 0 1 {name=l_HOS_D lab=H}
+C {lab_pin.sym} 640 3510 0 1 {name=l_HOS_S lab=VSS}
+C {lab_pin.sym} 600 3480 0 0 {name=l_HOS_G lab=HOSB}
+C {lab_pin.sym} 640 3480 0 1 {name=l_HOS_B lab=VSS}
+T {then two units of the local HOD diode empty it,
+about 20 nA; not a VBN copy: its drain steps by
+1.8 V and a switching sink on the shared VBN
+kicked VTHL through VBL by 2 mV} 680 3440 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3480 0 0 {name=CHO model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 3450 0 0 {name=l_CHO_c0 lab=H}
+C {lab_pin.sym} 1040 3510 0 0 {name=l_CHO_c1 lab=VSS}
+T {0.1 pF: H falls through the inverter's trip
+4 to 7 us after SHO is back under the gate,
+when a pulse's tail is under 0.3 mV} 1100 3440 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 3480 0 0 {name=HIP L=2 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3510 0 1 {name=l_HIP_D lab=HN}
+C {lab_pin.sym} 1480 3450 0 1 {name=l_HIP_S lab=VDD}
+C {lab_pin.sym} 1440 3480 0 0 {name=l_HIP_G lab=H}
+C {lab_pin.sym} 1480 3480 0 1 {name=l_HIP_B lab=VDD}
+T {long-L inverter on the slow ramp of H: its
+crossover current stays under 1 uA} 1520 3440 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3740 0 0 {name=HIN L=2 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3710 0 1 {name=l_HIN_D lab=HN}
+C {lab_pin.sym} 220 3770 0 1 {name=l_HIN_S lab=VSS}
+C {lab_pin.sym} 180 3740 0 0 {name=l_HIN_G lab=H}
+C {lab_pin.sym} 220 3740 0 1 {name=l_HIN_B lab=VSS}
+T {its NMOS} 260 3700 0 0 0.16 0.16 {}
+C {sky130_stdcells/inv_1.sym} 620 3740 0 0 {name=XHI1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 580 3740 0 0 {name=l_XHI1_A lab=HN}
+C {lab_pin.sym} 660 3740 0 1 {name=l_XHI1_Y lab=HOLD}
+T {HOLD high: a pulse, or its hold-off} 680 3700 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 3740 0 0 {name=RSI W=0.35 L=490 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 3710 0 0 {name=l_RSI_P lab=SS1}
+C {lab_pin.sym} 1460 3770 0 0 {name=l_RSI_M lab=SI}
+C {lab_pin.sym} 1440 3740 0 0 {name=l_RSI_B lab=VDD}
+T {500 kOhm with CSI: SI follows A2O with 0.6 us,
+so that a pulse's leading edge has closed the
+gate before it reaches the integrator} 1520 3700 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 4000 0 0 {name=CSI model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 3970 0 0 {name=l_CSI_c0 lab=SI}
+C {lab_pin.sym} 200 4030 0 0 {name=l_CSI_c1 lab=VDD}
+T {1 pF, to VDD as SHO and VBL ride it} 260 3960 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 620 4260 0 0 {name=RVF W=0.35 L=490 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 620 4230 0 0 {name=l_RVF_P lab=VBL}
+C {lab_pin.sym} 620 4290 0 0 {name=l_RVF_M lab=VBLF}
+C {lab_pin.sym} 600 4260 0 0 {name=l_RVF_B lab=VDD}
+T {the holder's own copy of VBL, 500 kOhm into CVF:
+the charge that SI's switches share lands here, not
+on VBL, which VTHL and the discriminator use (a
+1 pF share on VBL moved VTHL by 2 mV for 20 us)} 680 4220 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 4260 0 0 {name=CVF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 4230 0 0 {name=l_CVF_c0 lab=VBLF}
+C {lab_pin.sym} 1040 4290 0 0 {name=l_CVF_c1 lab=VDD}
+T {1 pF to VDD, as VBL's own filter} 1100 4220 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 4260 0 0 {name=HOU L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 4290 0 1 {name=l_HOU_D lab=HOSB}
+C {lab_pin.sym} 1480 4230 0 1 {name=l_HOU_S lab=VDD}
+C {lab_pin.sym} 1440 4260 0 0 {name=l_HOU_G lab=VBP}
+C {lab_pin.sym} 1480 4260 0 1 {name=l_HOU_B lab=VDD}
+T {a long VBP copy, about 10 nA, into the hold-off's
+own diode} 1520 4220 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 4520 0 0 {name=HOD L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 4490 0 1 {name=l_HOD_D lab=HOSB}
+C {lab_pin.sym} 220 4550 0 1 {name=l_HOD_S lab=VSS}
+C {lab_pin.sym} 180 4520 0 0 {name=l_HOD_G lab=HOSB}
+C {lab_pin.sym} 220 4520 0 1 {name=l_HOD_B lab=VSS}
+T {the hold-off sink's diode (unit of HOS)} 260 4480 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 4520 0 0 {name=CHB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 620 4490 0 0 {name=l_CHB_c0 lab=HOSB}
+C {lab_pin.sym} 620 4550 0 0 {name=l_CHB_c1 lab=VSS}
+T {0.2 pF: absorbs HOS's drain steps} 680 4480 0 0 0.16 0.16 {}

@@ -260,6 +260,42 @@ proc meas::rising_edges {t y thr t_from} {
     return $n
 }
 
+# Blocks of ngspice `show DEVICE : p1 p2 ...` output, each after a line "dev NAME ROLE" that the deck
+# echoes: returns a list of {NAME ROLE {p1 v1 p2 v2 ...}}. Every block must carry every parameter asked
+# for, as a number.
+proc meas::read_show_blocks {path params} {
+    if {![file exists $path]} { error "read_show_blocks: no file $path" }
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set out {}; set cur {}
+    foreach l $lines {
+        if {[regexp {^dev (\S+) (\S+)$} [string trim $l] -> name role]} {
+            if {[llength $cur]} { lappend out $cur }
+            set cur [list $name $role [dict create]]
+            continue
+        }
+        set f [regexp -all -inline {\S+} $l]
+        if {[llength $f] == 2 && [lsearch -exact $params [lindex $f 0]] >= 0} {
+            if {![llength $cur]} { error "read_show_blocks: $path: a value before any device" }
+            if {![string is double -strict [lindex $f 1]]} { error "read_show_blocks: $path: not a number: [lindex $f 1]" }
+            lset cur 2 [dict replace [lindex $cur 2] [lindex $f 0] [lindex $f 1]]
+        }
+    }
+    if {[llength $cur]} { lappend out $cur }
+    if {![llength $out]} { error "read_show_blocks: $path has no device" }
+    foreach b $out {
+        foreach p $params { if {![dict exists [lindex $b 2] $p]} { error "read_show_blocks: [lindex $b 0] has no $p" } }
+    }
+    return $out
+}
+
+# Headroom of a MOS device meant to be in saturation, from ngspice's BSIM4 values (any sign convention):
+# |vds| - max(|vdsat|, |vgs| - |vth|), so that the larger of the model's saturation voltage and the
+# overdrive counts.
+proc meas::sat_margin {vds vdsat vgs vth} {
+    foreach v [list $vds $vdsat $vgs $vth] { if {![string is double -strict $v]} { error "sat_margin: not a number: $v" } }
+    return [expr {abs($vds) - max(abs($vdsat), abs($vgs) - abs($vth))}]
+}
+
 # Prints a figure as signoff reads it.
 proc meas::figure {name value} {
     if {![string is double -strict $value]} { error "figure $name: not a number: $value" }

@@ -54,6 +54,11 @@ build/layout/hawcs_core.gds: layout/hawcs_core.tcl build/core/hawcs_core.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hawcs_core.tcl </dev/null
 	test -f $@
 
+# the layout's picture for the README and the datasheet (KLayout's Python module)
+.PHONY: layout-png
+layout-png: build/layout/hawcs_core.gds scripts/layout_png.py
+	$${PYTHON_EXE:?set PYTHON_EXE to the Python that has the klayout module} scripts/layout_png.py build/layout/hawcs_core.gds doc/img/hawcs_core_layout.png
+
 plots:
 	tclsh scripts/plot.tcl build/signoff/hawcs/spec docs/img
 

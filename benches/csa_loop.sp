@@ -8,7 +8,7 @@
 .include build/xschem/hawcs_csa.spice
 .include build/xschem/hawcs_rpz.spice
 .include build/xschem/hawcs_shaper.spice
-.param ithr=100n
+.param ithr=220n
 vdd VDD 0 {vdd}
 xbias VDD 0 VBP VBN VCP VCN VBL hawcs_bias
 xcsa  VDD 0 Y X CSAO VBP VCP hawcs_csa

@@ -3,7 +3,7 @@
 * which samples each code 0.5 us before it ends. A 3000 e- pulse at 5 us gives this corner's gain.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=100n q=3000
+.param ithr=220n q=3000
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xsen IN VDD 0 hawcs_sensor

@@ -4,7 +4,7 @@
 * SHO - VBL goes to holder_ramp_post.tcl.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=100n
+.param ithr=220n
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic

@@ -2,7 +2,7 @@
 * their operating points); the stretch row baseline_shift reads shift_mv.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=100n ilk=0.35n
+.param ithr=220n ilk=0.35n
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic

@@ -1,38 +1,36 @@
-* HAWCS operating point: SHI - IN (review R1), the holder's current (R6), Mf's Vsd, the holder's baseline
-* offset, VTHL - VBL at code 16, quiescent supply current. Front end on transistors, static kit-cell
-* logic (plate at VDD, code 16), strip model on IN, ITHR from a tester source.
-.include spice/hawcs_afe.spice
+* HAWCS operating point at the strip's 0.35 nA, and at 0 and 3 nA of leakage: SHI - IN (review R1), the
+* holder's current read from its device (R6), Mf's Vsd, SHO - VBL, VTHL - VBL at code 16, the quiescent
+* supply current, VGF; the two sides' conductances of the pole-zero pair (R12); the headroom of every device
+* meant to be in saturation (R15); at 0 nA the reset's floor, at 3 nA the holder's current, and the
+* baseline at both. Front end on transistors, static kit-cell logic (plate at VDD, code 16), the strip
+* model on IN, ITHR from a tester source. The devices' values go to op_devices.txt for
+* benches/meas/op_post.tcl. The core is wired from its leaf schematics (benches/lib/afe_leaves.spice):
+* the figures read devices by name, which the extraction renumbers.
+.include benches/lib/afe_leaves.spice
+.include build/xschem/hawcs_csa.spice
+.include build/xschem/hawcs_rpz.spice
+.include build/xschem/hawcs_shaper.spice
 .include benches/lib/sensor.spice
-.param ithr=100n qcal=1500 ctest=9.25f
+.param ithr=220n ilk=0.35n
 vdd VDD 0 {vdd}
-xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
+xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe_sch
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic
-xsen IN VDD 0 hawcs_sensor
+xsen IN VDD 0 hawcs_sensor il={ilk}
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
-vcal VCALS 0 {vdd-qcal*1.602e-19/ctest}
-rcal VCALS VCAL 1k
-ccal VCAL 0 1n
-* replica of Rsh (same geometry), to turn Rsh's voltage into the holder's current
-xrrep RA 0 0 sky130_fd_pr__res_high_po W=0.35 L=2814 mult=1
-vrrep RA 0 1
+vcal VCAL 0 {vdd}
 * the discriminator is SHO's load here: its output HIT is held at its idle state (0), so that the operating
 * point need not solve the hysteresis latch, which Newton and its stepping cannot pass at ff_hot
 vhold HIT 0 0
 .control
 op
-let vin  = v(in)
-let vshi = v(xafe.xcore.shi)
-let vcs  = v(xafe.xcore.csao)
-let va2o = v(xafe.xcore.xsh.a2o)
-let rsh  = 1/abs(i(vrrep))
-let shi_in_mv = 1000*(vshi - vin)
-let vsd_mv = 1000*(vin - vcs)
-let holder_na = 1e9*(100*0.35e-9 + (vshi - va2o)/rsh)
+let shi_in_mv = 1000*(v(xafe.xcore.shi) - v(in))
+let holder_na = 1e9*abs(@m.xafe.xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt[id])
+let vsd_mv = 1000*(v(in) - v(xafe.xcore.csao))
 let sho_vbl_mv = 1000*(v(sho) - v(xafe.vbl))
 let vthl_mv = 1000*(v(vthl) - v(xafe.vbl))
 let idd_ua = -1e6*i(vdd)
-let vgf = v(xafe.xcore.xrpz.vgf)
+let vgf_v = v(xafe.xcore.xrpz.vgf)
 let ihold_na = 1e9*i(vhold)
 * an operating point that is not the channel's own (a failed solve or a latched state) prints no figures
 if abs(ihold_na) < 100 & abs(sho_vbl_mv) < 30 & vsd_mv > 5 & vsd_mv < 150 & idd_ua > 12 & idd_ua < 45 & vthl_mv > 10 & vthl_mv < 80
@@ -42,9 +40,46 @@ if abs(ihold_na) < 100 & abs(sho_vbl_mv) < 30 & vsd_mv > 5 & vsd_mv < 150 & idd_
   echo "sho_vbl_mv = $&sho_vbl_mv"
   echo "vthl_mv = $&vthl_mv"
   echo "idd_ua = $&idd_ua"
-  echo "vgf_v = $&vgf"
+  echo "vgf_v = $&vgf_v"
 else
   echo "op: not the channel's operating point: sho-vbl $&sho_vbl_mv mV, vsd $&vsd_mv mV, idd $&idd_ua uA, HIT hold $&ihold_na nA"
 end
+* the pole-zero pair: every unit's conductance, Mf's side (MF and its floor copy MFF) and Mpz's side (the
+* 100 MPZ and the 100 MPZF units)
+echo "dev xcore.xrpz.xmf pz_f" >> op_devices.txt
+show m.xafe.xcore.xrpz.xmf.msky130_fd_pr__pfet_01v8_lvt : vds vdsat vgs vth gds >> op_devices.txt
+echo "dev xcore.xrpz.xmff pz_f" >> op_devices.txt
+show m.xafe.xcore.xrpz.xmff.msky130_fd_pr__pfet_01v8_lvt : vds vdsat vgs vth gds >> op_devices.txt
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99
+  echo "dev xcore.xrpz.xmpz[$k] pz_p" >> op_devices.txt
+  show m.xafe.xcore.xrpz.xmpz[$k].msky130_fd_pr__pfet_01v8_lvt : vds vdsat vgs vth gds >> op_devices.txt
+  echo "dev xcore.xrpz.xmpzf[$k] pz_p" >> op_devices.txt
+  show m.xafe.xcore.xrpz.xmpzf[$k].msky130_fd_pr__pfet_01v8_lvt : vds vdsat vgs vth gds >> op_devices.txt
+end
+* every device meant to be in saturation (review R15): signal path, current sources and cascodes. Not
+* counted: diode-connected devices, switches, MOS capacitors, the sub-nA reset devices (Mf, Mpz and their
+* floor copies, which work at a Vsd of about 1.8 UT) and the anti-latch diode, the comparators' outputs
+* (the holder's gate, the discriminator's latch), start-up devices that are off at the operating point,
+* and the triode lower halves of deliberately stacked devices
+foreach d xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xm2.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xms.msky130_fd_pr__nfet_01v8 xcore.xcsa.xm4.msky130_fd_pr__nfet_01v8 xcore.xcsa.xm5.msky130_fd_pr__pfet_01v8 xcore.xcsa.xm7.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xm8.msky130_fd_pr__pfet_01v8 xcore.xcsa.xmpb.msky130_fd_pr__pfet_01v8 xcore.xrpz.xn1.msky130_fd_pr__nfet_01v8 xcore.xrpz.xp2.msky130_fd_pr__pfet_01v8 xcore.xrpz.xp3.msky130_fd_pr__pfet_01v8 xcore.xrpz.xnt.msky130_fd_pr__nfet_01v8 xcore.xrpz.xmrn.msky130_fd_pr__nfet_01v8 xcore.xrpz.xma.msky130_fd_pr__nfet_01v8 xcore.xrpz.xmb.msky130_fd_pr__nfet_01v8 xcore.xrpz.xla2.msky130_fd_pr__pfet_01v8_lvt xcore.xrpz.xno.msky130_fd_pr__nfet_01v8 xcore.xrpz.xpo.msky130_fd_pr__pfet_01v8_lvt xcore.xrpz.xnfl.msky130_fd_pr__nfet_01v8 xcore.xsh.xm1.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm2.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xms.msky130_fd_pr__nfet_01v8 xcore.xsh.xm4.msky130_fd_pr__nfet_01v8 xcore.xsh.xm5.msky130_fd_pr__pfet_01v8 xcore.xsh.xm6.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm7.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm8.msky130_fd_pr__pfet_01v8 xcore.xsh.xmpb.msky130_fd_pr__pfet_01v8 xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xhn1.msky130_fd_pr__nfet_01v8 xcore.xsh.xhp3.msky130_fd_pr__pfet_01v8 xcore.xsh.xhnt.msky130_fd_pr__nfet_01v8 xcore.xsh.xhma.msky130_fd_pr__nfet_01v8 xcore.xsh.xhmb.msky130_fd_pr__nfet_01v8 xcore.xsh.xhla2.msky130_fd_pr__pfet_01v8 xcore.xsh.xhno.msky130_fd_pr__nfet_01v8 xcore.xsh.xhpo.msky130_fd_pr__pfet_01v8 xcore.xsh.xgnt.msky130_fd_pr__nfet_01v8 xcore.xsh.xgm1.msky130_fd_pr__nfet_01v8 xcore.xsh.xgm2.msky130_fd_pr__nfet_01v8 xcore.xsh.xhou.msky130_fd_pr__pfet_01v8
+  echo "dev $d sat" >> op_devices.txt
+  show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
+end
+* the baseline and the reset from 0 to 3 nA of leakage
+alterparam ilk=1e-15
+reset
+op
+let sho_vbl_0na_mv = 1000*(v(sho) - v(xafe.vbl))
+let g0 = @m.xafe.xcore.xrpz.xmf.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xafe.xcore.xrpz.xmff.msky130_fd_pr__pfet_01v8_lvt[gds]
+let reset_g0_ns = 1e9*g0
+echo "sho_vbl_0na_mv = $&sho_vbl_0na_mv"
+echo "reset_g0_ns = $&reset_g0_ns"
+alterparam ilk=3n
+reset
+op
+let sho_vbl_3na_mv = 1000*(v(sho) - v(xafe.vbl))
+let holder_3na_na = 1e9*abs(@m.xafe.xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "sho_vbl_3na_mv = $&sho_vbl_3na_mv"
+echo "holder_3na_na = $&holder_3na_na"
 .endc
 .end

@@ -5,7 +5,7 @@
 .include spice/hawcs_channel.spice
 .include build/synth/hawcs_logic.spice
 .include benches/lib/sensor.spice
-.param ithr=100n q=3000 qcal=1500 ctest=9.25f
+.param ithr=220n q=3000 qcal=1500 ctest=9.25f
 vdd VDD 0 {vdd}
 xch VDD 0 IN ITHR VCAL CLK RST_N EN TRIM_START TRIM_LOAD TI4 TI3 TI2 TI1 TI0
 + C7 C6 C5 C4 C3 C2 C1 C0 T4 T3 T2 T1 T0 BUSY SHO VTHL hawcs_channel

@@ -3,7 +3,7 @@
 * the undershoot of the pole-zero cancellation from 3 to 30 us after the charge (review R12).
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=100n q=3000
+.param ithr=220n q=3000
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic

@@ -4,7 +4,7 @@
 * operating-point value.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=100n tr=10u
+.param ithr=220n tr=10u
 vdd VDD 0 dc {vdd} pwl(0 0 {tr} {vdd})
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic

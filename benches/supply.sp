@@ -10,7 +10,7 @@
 * reads each disturbance from the ripple's first edge.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=100n q=3000 frip=1meg rtie=1e15
+.param ithr=220n q=3000 frip=1meg rtie=1e15
 vdd VD1 0 {vdd}
 vrip VD2 VD1 pulse(0 0.02 30u 2n 2n {0.5/frip-2n} {1/frip})
 vofs VDD VD2 pwl(0 0 30u 0 30.002u -0.01)

@@ -7,7 +7,8 @@
 #      so the 50% point is where HIT starts to fire;
 #   3. the same at the mid code 16, before trim.
 # Both decks draw the front end's devices first, so both see the same mismatch sample.
-# Prints thr_trimmed_e, thr_untrimmed_e, trim_code, plate_swing_mv. Exits 1 if any run fails.
+# Prints thr_trimmed_e, thr_untrimmed_e, trim_code, plate_swing_mv. Exits 1 if any run fails, and if HIT
+# makes a runt (a peak between 10% and 90% of VDD) in any trial.
 proc die {msg} { puts stderr "trim: $msg"; exit 1 }
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
     if {![info exists ::env($v)] || $::env($v) eq ""} { die "$v is not set" }
@@ -21,7 +22,7 @@ foreach f [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $vvp] { if {![fil
 set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"; close $fh
 
 # ITHR at its nominal, the same in both decks (the search deck also sets VCAL for 1500 e- on Ctest)
-set ithr 100n
+set ithr 220n
 # the search deck: reset, TRIM_START at 5 us, the search to its end with BUSY low (about 815 us)
 proc write_search_deck {name} {
     global root dir vvp ithr
@@ -45,7 +46,11 @@ rthr VDD ITHR 100meg
 vcal VCALS 0 {vdd-qcal*1.602e-19/ctest}
 rcal VCALS VCAL 1k
 ccal VCAL 0 1n
-vclk CLKS 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
+* the tester's clock: 5 MHz with smooth 3 ns edges (tanh of a sine) through 100 Ohm; its edges set no
+* breakpoints, so the time step between them stays at the 50 ns ceiling (a pulse source's corners cut
+* it to 0.1 ns and regrow it at every edge: 30 points a clock period, 10 minutes a search). The logic
+* sees each edge at the first time point past mid-supply, at most 50 ns late
+bclk CLKS 0 v={vdd}/2*(1+tanh(20*sin(2*pi*5e6*(time-50n)-pi/2+0.05)))
 rclk CLKS CLK 100
 vrst RSTS 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst RSTS RST_N 100
@@ -61,13 +66,15 @@ vti0 TI0 0 0}
     # HIT held at its idle state (0) while the operating point is solved, released at t = 0 (the
     # hysteresis latch stops Newton at ff_hot; docs/design-notes.md)
     puts $fh ".ic v(xch.hit)=0"
-    puts $fh ".control\ntran 20n 0.85m"
+    # KLU: a third less time a search here; this deck runs no .noise
+    puts $fh ".option klu"
+    puts $fh ".control\ntran 20n 0.85m 0 50n"
     puts $fh "let n = length(v(c0)) - 1\nlet bits = vector(14)"
     set k 0
     foreach nd {c7 c6 c5 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 busy} { puts $fh "let bits\[$k\] = v($nd)\[n\]"; incr k }
     # a plot of its own, so that wrdata writes the 14 values and not the time axis
     puts $fh "setplot new\nlet bits = tran1.bits\nwrdata ${name}_bits.txt bits\nsetplot tran1"
-    puts $fh "wrdata ${name}_plate.txt v(xch.xafe.xinj.plate)"
+    puts $fh "wrdata ${name}_plate.txt v(xch.xafe.xinj.plate) v(xch.tp)"
     puts $fh ".endc\n.end"
     close $fh
 }
@@ -84,9 +91,11 @@ write_search_deck search
 set b [run_deck search]
 set code [meas::bits_value [lrange $b 8 12] $vdd]
 if {[meas::bits_value [lrange $b 13 13] $vdd] != 0} { die "BUSY still high at the end of the search" }
-set p [meas::read_wrdata [file join $dir search_plate.txt] 1]
-set pv [dict get $p y1]
-set swing [expr {1000*([tcl::mathfunc::max {*}$pv] - [tcl::mathfunc::min {*}$pv])}]
+# the plate's swing from its settled levels, 200 ns before each edge of TP (review R19: the maximum minus
+# the minimum read a few-ns glitch at the plate's first return, 25 mV against a settled 17 mV)
+set p [meas::read_wrdata [file join $dir search_plate.txt] 2]
+lassign [meas::settled_levels [dict get $p x] [dict get $p y1] [dict get $p y2] [expr {$vdd/2}] 200e-9] vhi vlo
+set swing [expr {1000*($vhi - $vlo)}]
 
 # 2, 3. the 50% point at the code found and at the mid code 16: the front end alone (the sample's
 # hawcs_afe, the kit's buffers holding the trim code and the test plate, the strip model), one ngspice
@@ -121,6 +130,7 @@ ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
 .ic v(hit)=0}
+    puts $fh ".option klu"
     puts $fh ".control"
     foreach c [list $code 16] tag {trim mid} {
         foreach k {4 3 2 1 0} { puts $fh "alter vb$k dc = [expr {(($c >> $k) & 1) * $vdd}]" }
@@ -140,7 +150,14 @@ set fh [open [file join $dir thr.log]]; set log [read $fh]; close $fh
 if {[regexp -line {^(Error|ERROR)[^\n]*} $log m]} { die "thr: $m" }
 set pts [dict create]
 foreach tag {trim mid} {
-    if {[regexp -all -line "^trial $tag " $log] != 9} { die "thr: not nine trials at the $tag code; see $dir/thr.log" }
+    set trials [regexp -all -inline -line "^trial $tag \\S+ \\S+ \\S+\$" $log]
+    if {[llength $trials] != 9} { die "thr: not nine trials at the $tag code; see $dir/thr.log" }
+    # HIT is a logic level or nothing (review R18): a peak between 10% and 90% of VDD is a runt, and fails
+    foreach tr $trials {
+        set hmax [lindex $tr end]
+        if {![string is double -strict $hmax]} { die "thr: not a number in '$tr'" }
+        if {$hmax > 0.1*$vdd && $hmax < 0.9*$vdd} { die "thr: HIT made a runt of $hmax V ($tr)" }
+    }
     if {![regexp -line "^point $tag (\\S+) (\\S+)\$" $log -> lo hi]} { die "thr: no result at the $tag code" }
     foreach v [list $lo $hi] { if {![string is double -strict $v]} { die "thr: not a number: $v" } }
     if {$hi >= 4000} { set p 4000.0 } elseif {$lo <= 200} { set p 200.0 } else { set p [expr {0.5*($lo+$hi)}] }

@@ -12,11 +12,13 @@
 #     the MIM array (Cf at its centre, 100 Cpz units around it, a ring of dummies);
 #     to the right of the band, the VGF and VFL capacitors of hawcs_rpz in columns.
 #   above it, rows of devices no wider than the band, packed from the blocks' tables below (which list
-#   every device of the schematic by its instance name), each with a routing channel of M3 tracks above it.
+#   every device of the schematic by its instance name), each with a routing channel of M3 tracks above it;
+#   at the top, three rows of the shaper's quiet nets (filter, holder inputs, hold-off) in a fixed order,
+#   each ending at the spine. Every device hangs from its row's top.
 #   spine, at the right: one vertical M4 trunk for each net that leaves a channel; ports are labelled there.
 # Wiring: each device terminal rises on a short M2 stub (M4 for MIM plates) to its net's M3 track in the
 # channel above its row; a track that leaves the channel runs right to its trunk. VDD and VSS have wide
-# tracks and trunks.
+# tracks and trunks, and are the shields between the shaper's quiet nets and its switching nets.
 # IN never enters a channel: it is one straight M4 line from Mf's and Mff's sources up over XM1 (a via
 # stack into each gate bar) to Cf's top plate, inside a VDD sleeve on M4 (0.3 um either side, closed at
 # Mf's end, open at Cf's), over n-well or VDD metal 3 all the way; the sleeve ties to VDD through that M3
@@ -310,12 +312,20 @@ proc res_draw {name ox oy} {
         via1 $x $y; lappend stubs [list $x $y $n m2]
     }
     if {$nb eq "VDD"} {
-        # body on an n-well tied to VDD, tap at the right end
+        # body on an n-well tied to VDD: taps at most 20 um apart in a row along the bottom and at the
+        # top corners, joined on M1 round the bottom and the sides, the stub at the top right. Magic
+        # checks a well's tap (nwell.4) within a window: one tap at one end of Rsh's 120 um well was
+        # missed from its far end
         lassign $bb a b c d
         set a [expr {$a+$ox}]; set b [expr {$b+$oy}]; set c [expr {$c+$ox}]; set d [expr {$d+$oy}]
-        r nwell [expr {$a-0.6}] [expr {$b-0.6}] [expr {$c+2.0}] [expr {$d+0.6}]
-        ntap [expr {$c+1.2}] [expr {$d-0.6}]
-        lappend stubs [list [expr {$c+1.2}] [expr {$d-0.6}] VDD m2]
+        r nwell [expr {$a-2.0}] [expr {$b-1.8}] [expr {$c+2.0}] [expr {$d+0.6}]
+        set xl [expr {$a-1.2}]; set xr [expr {$c+1.2}]; set yb [expr {$b-0.9}]; set yt [expr {$d-0.6}]
+        set n [expr {int(ceil(($xr - $xl) / 20.0))}]
+        for {set k 0} {$k <= $n} {incr k} { ntap1 [expr {$xl + $k*($xr - $xl)/$n}] $yb }
+        ntap1 $xl $yt
+        hw metal1 $xl $xr $yb 0.32; vw metal1 $xl $yb $yt 0.32; vw metal1 $xr $yb $yt 0.32
+        ntap $xr $yt
+        lappend stubs [list $xr $yt VDD m2]
     }
 }
 proc ntap {x y} {
@@ -323,6 +333,12 @@ proc ntap {x y} {
     sq nsubdiff $x $y 0.57; sq nsubdiffcont $x $y 0.17
     r locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
     sq viali $x $y 0.17; via1 $x $y
+}
+proc ntap1 {x y} {
+    # one n-tap contact to M1
+    sq nsubdiff $x $y 0.57; sq nsubdiffcont $x $y 0.17
+    r locali [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+    sq viali $x $y 0.17; sq metal1 $x $y 0.32
 }
 proc ptap {x y} {
     sq psubdiff $x $y 0.57; sq psubdiffcont $x $y 0.17
@@ -385,31 +401,38 @@ proc cell_bb {name} {
         mos { return [lindex [mos_cell $name] 1] }
         mim { return [lindex [mim_cell $name] 1] }
         res {
-            # a resistor whose body is VDD sits on its own n-well, with the tap at its right
+            # a resistor whose body is VDD sits on its own n-well, with its taps round it
             lassign [lindex [res_cell $name] 1] a b c d
-            if {[lindex [nets $name] 2] eq "VDD"} { return [list [expr {$a-0.6}] [expr {$b-0.6}] [expr {$c+2.0}] [expr {$d+0.6}]] }
+            if {[lindex [nets $name] 2] eq "VDD"} { return [list [expr {$a-2.0}] [expr {$b-1.8}] [expr {$c+2.0}] [expr {$d+0.6}]] }
             return [list $a $b $c $d]
         }
     }
 }
 proc row {x0 y0 names} {
-    # draw the row's devices left to right from x0 with their bottoms at y0; returns {right top}
+    # draw the row's devices left to right from x0, between y0 and the top of the tallest one, each with
+    # its top at the row's top (terminals and stubs are at the devices' tops: the stubs stay short);
+    # returns {right top}
     global GAP stubs
-    set x $x0; set top $y0; set i 0; set n [llength $names]
+    set h 0
+    foreach name $names {
+        if {![dict exists $::dev [base $name]]} { die "$name is in a table but not in the schematic" }
+        if {[kind $name] eq "std"} { set h [expr {max($h, 2.72)}]; continue }
+        lassign [cell_bb $name] a b c d; set h [expr {max($h, $d - $b)}]
+    }
+    set top [expr {$y0 + $h}]
+    set x $x0; set i 0; set n [llength $names]
     while {$i < $n} {
         set name [lindex $names $i]
-        if {![dict exists $::dev [base $name]]} { die "$name is in a table but not in the schematic" }
         if {[kind $name] eq "std"} {
             set run {}
             while {$i < $n && [kind [lindex $names $i]] eq "std"} { lappend run [lindex $names $i]; incr i }
-            set x [expr {[std_draw $run $x $y0] + $GAP}]
-            set top [expr {max($top, $y0 + 2.72)}]
+            set x [expr {[std_draw $run $x [expr {$top - 2.72}]] + $GAP}]
             continue
         }
         lassign [cell_bb $name] a b c d
-        set ox [expr {$x - $a}]; set oy [expr {$y0 - $b}]
+        set ox [expr {$x - $a}]; set oy [expr {$top - $d}]
         set k [kind $name]; $::kind_draw($k) $name $ox $oy
-        set x [expr {$ox + $c + $GAP}]; set top [expr {max($top, $oy + $d)}]
+        set x [expr {$ox + $c + $GAP}]
         incr i
     }
     return [list $x $top]
@@ -417,7 +440,8 @@ proc row {x0 y0 names} {
 array set kind_draw {mos mos_draw mim mim_draw res res_draw}
 
 #---------------------------------------------------------------------------------------------------
-# Channels: one M3 track per net, in the order of its leftmost stub; the spine joins the channels.
+# Channels: one M3 track per net, in the order of its leftmost stub (quiet nets, VDD, the others, VSS,
+# switching nets where a channel holds quiet or switching nets); the spine joins the channels.
 # VDD and VSS get wide tracks and trunks (low-impedance supply and shield, not current: the core
 # draws about 10 uA).
 #---------------------------------------------------------------------------------------------------
@@ -874,19 +898,36 @@ proc band {} {
 # The blocks' tables: every device of the schematic by instance name, block by block. Each block is
 # packed into rows no wider than the band, tallest devices first, each device into the lowest of the
 # block's rows that still has room for it (first fit): the rows come out even, no row is much higher
-# than its devices, and most nets stay in one block's channels.
+# than its devices, and most nets stay in one block's channels. The shaper's quiet rows come last.
 #---------------------------------------------------------------------------------------------------
 # hawcs_csa (XM1 and XCFB are in the band)
 set table_csa {XCF2 XMS XMD XM4 XM2 XMPB XM5 XM7 XM8 XCDP XCDC XCB8 XCC XRF XRD XRC XRS XRB8}
 # hawcs_rpz (MF, MFF, MPZ, MPZF and the VGF and VFL capacitors XCG, XCFL are in the band)
 set table_rpz {XP1 XP2 XP3 XMRP XLA XLB XLA2 XPO XMAL XFD XMRN XMA XMB XN1 XN2 XN3 XNT XNC XNO XNFL}
-# hawcs_shaper (XCPZ is in the band)
+# hawcs_shaper (XCPZ is in the band): A2 and the holder's integrator, packed like the others
 set table_sh {
-    XCH XM1 XM2 XMPB XM5 XM6 XM7 XM8 XMD XMS XM4 XMH XHP1 XHP3 XHLA XHLB XHLA2 XHPO XHMA XHMB
-    XHN1 XHN3 XHNT XHNC XHNO XGNT XGM1 XGM2 XGL1 XGL2 XTP1 XTP2 XTN1 XGI1 XGI2 XTI1 XTNA
-    XSWS XSWV XENI XHOP XHOS XHIP XHIN XHI1
-    XCC2 XCSH XC2 XCT XCHO XRSH XR2
+    XM1 XM2 XMPB XM5 XM6 XMD XMS XM4 XMH XHP1 XHP3 XHLA2 XHPO
+    XHN1 XHN3 XHNC XHNO XCC2
 }
+# hawcs_shaper's quiet nets (high impedance or references: SI, VBLF, HOSB, H, A2O, and the holder's
+# integrator VH) and the switching nets of the holder's control. Quiet and switching tracks sit on either
+# side of VDD and VSS in every channel, and their trunks on either side of the spine (shielded, below).
+# The quiet nets' devices are drawn in three rows of their own at the top, left to right as listed, each
+# row ending at the spine, so that SI, VBLF, H and HOSB stay in one channel and A2O in two neighbouring ones:
+#   filter: C2, R2, Rsh, Csh and A2's follower (A2O, SHO);
+#   holder inputs: the holder pair's loads and tail, VBL's filter, the holder pair about the VBLF/SI switch,
+#   SI's filter, the A2O switch, the gate's comparator (SI, VBLF, A2O);
+#   hold-off: the integrator's capacitor, HOSB's source and capacitor, H's sink, capacitor, pull-up and
+#   inverter, then the kit cells and the timer (H, HOSB; the switching nets stay at the row's spine end).
+# Each row's devices hang from its top, where their terminals are: a small switch in a tall row has stubs
+# as short as its neighbours' (bottom-aligned, XSWV's and XSWS's gate stubs ran 20 um beside VBLF and A2O).
+set rows_sh {
+    {XC2 XR2 XRSH XCSH XM8 XM7}
+    {XHLB XHLA XHNT XRVF XCVF XHMB XSWV XHMA XCSI XRSI XSWS XGM1 XGM2 XGNT XGL2 XGL1}
+    {XCH XHOU XHOD XCHB XHOS XCHO XHIN XHIP XHOP XHI1 XTNA XENI XGI1 XGI2 XTI1 XTN1 XTP2 XTP1 XCT}
+}
+set quiet {xsh/SI xsh/VBLF xsh/HOSB xsh/H xsh/A2O xsh/VH}
+set switching {xsh/EN xsh/ENB xsh/G xsh/GB xsh/HN xsh/HOLD xsh/STB xsh/GC}
 
 #---------------------------------------------------------------------------------------------------
 # Draw
@@ -900,11 +941,24 @@ proc apart {o} {
     set k [lsearch $o VDD]
     return [lreplace $o $k $k CSAO VDD SHI]
 }
+proc shielded {o inner outer} {
+    # a channel or the spine that holds quiet or switching nets: quiet nets first, then the shield
+    # inner, the other nets, the shield outer, the switching nets last (the order o kept within each)
+    global quiet switching
+    set q [lmap n $o { expr {$n in $quiet ? $n : [continue]} }]
+    set s [lmap n $o { expr {$n in $switching ? $n : [continue]} }]
+    if {![llength $q] && ![llength $s]} { return [apart $o] }
+    set r [lmap n $o { expr {$n in [concat $quiet $switching $inner $outer] ? [continue] : $n} }]
+    set sh1 [expr {$inner in $o ? $inner : {}}]; set sh2 [expr {$outer in $o ? $outer : {}}]
+    if {[llength $q] && [llength $s] && $sh1 eq "" && $sh2 eq ""} { die "no shield between [concat $q] and [concat $s]" }
+    return [concat $q $sh1 [apart $r] $sh2 $s]
+}
 proc auto_order {} {
+    # tracks in the order of their nets' leftmost stubs, quiet nets below VDD and switching nets above VSS
     global stubs
     set o {}
     foreach s [lsort -real -index 0 $stubs] { set n [lindex $s 2]; if {$n ni $o} { lappend o $n } }
-    return [apart $o]
+    return [shielded $o VDD VSS]
 }
 proc pack {names wmax} {
     # rows of names (first fit, tallest first); the kit logic cells go as one abutted piece
@@ -967,22 +1021,32 @@ foreach t $tails {
     } else { lset merged $k [concat [lindex $merged $k] $t]; lset used $k [expr {[lindex $used $k] + $GAP + $w}] }
 }
 lappend allrows {*}$merged
+# the shaper's quiet rows on top, each ending at the band's right edge (next to the spine)
+set nfixed [llength $allrows]
+foreach r $rows_sh { lappend allrows [lmap n $r { string cat xsh. $n }] }
 set k 0
 foreach names $allrows {
     set y [expr {$y + 1.2}]
-    lassign [row $xleft $y $names] xr top
+    set x0 $xleft
+    if {$k >= $nfixed} {
+        set w [rowwidth $names]
+        if {$w > $wmax} { die "row $k is [format %.1f $w] um wide, over the band's [format %.1f $wmax]" }
+        set x0 [expr {$xleft + $wmax - $w}]
+    }
+    lassign [row $x0 $y $names] xr top
     set xright [expr {max($xright, $xr)}]
-    puts "hawcs_core.tcl: row $k [format %.1f [expr {$xr - $xleft}]] um wide, [format %.1f [expr {$top - $y}]] um high"
+    puts "hawcs_core.tcl: row $k [format %.1f [expr {$xr - $x0 - $GAP}]] um wide, [format %.1f [expr {$top - $y}]] um high"
     set y [channel row$k [expr {$top + 0.8}] [auto_order]]
     incr k
 }
-# spine: every net that leaves its channel, and every port
+# spine: every net that leaves its channel, and every port; quiet trunks next to the rows, then VSS, the
+# others (CSAO, VDD, SHI together), the switching trunks last
 set count [dict create]
 foreach c $chans { dict for {n -} [lindex $c 3] { dict incr count $n } }
 set trunks {}
 foreach n $ports { if {[dict exists $count $n]} { lappend trunks $n } }
 foreach n [lsort [dict keys $count]] { if {[dict get $count $n] > 1 && $n ni $trunks} { lappend trunks $n } }
-set xend [spine [expr {$xright + 2.0}] [apart $trunks] $ports]
+set xend [spine [expr {$xright + 2.0}] [shielded $trunks VSS {}] $ports]
 
 # every device of the schematic is drawn
 set missing {}

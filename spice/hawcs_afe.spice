@@ -4,7 +4,7 @@
 * One estimated wire-load capacitor per net between blocks: IN's route from the bump to the core and the
 * test capacitor (shielded, to VDD) and SHO's from the core to the discriminator.
 * win and tau reach the core for the .noise sweeps of bench noise_opt.
-.subckt hawcs_afe VDD VSS IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL win=160 tau=1
+.subckt hawcs_afe VDD VSS IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL win=121.6 tau=1
 xbias VDD VSS VBP VBN VCP VCN VBL hawcs_bias
 xcore VDD VSS IN SHO VBL VBP VBN VCP VCN hawcs_core win=win tau=tau
 xinj  VDD VSS IN VCAL TP hawcs_inj

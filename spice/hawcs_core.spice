@@ -3,7 +3,7 @@
 * loads: the core is drawn (layout/hawcs_core.tcl), and its wiring comes from the extraction.
 * Parameters: win (input width, um) and tau (scale of both shaping resistors) exist for the .noise
 * sweeps of bench noise_opt; the design values are the defaults.
-.subckt hawcs_core VDD VSS IN SHO VBL VBP VBN VCP VCN win=160 tau=1
+.subckt hawcs_core VDD VSS IN SHO VBL VBP VBN VCP VCN win=121.6 tau=1
 xcsa VDD VSS IN IN CSAO VBP VCP hawcs_csa win=win
 xrpz VDD VSS IN CSAO SHI VBN hawcs_rpz
 xsh  VDD VSS CSAO SHI SHI SHO VBL VBP VBN VCP VCN hawcs_shaper win=win tau=tau

@@ -81,6 +81,22 @@ near "show blocks: a value read" [dict get [lindex $sb 1 2] vgs] 0.729 1e-12
 fails "show blocks: a missing vth fails" { meas::read_show_blocks [file join [file dirname [info script]] cases show_blocks_garbled.txt] {vds vdsat vgs vth gds} }
 fails "show blocks: a missing file fails" { meas::read_show_blocks [file join [file dirname [info script]] cases no_such.txt] {vds} }
 
+# --- read_print / reset_devices: the reset found by nets and size in an extracted core (not the W=0.42
+# anti-latch, not the L=2 look-alike, not the Mpz unit on shi), by name in the schematic core
+set cs [file join [file dirname [info script]] cases]
+set rd [lsort [meas::reset_devices [file join $cs cells_extracted.spice]]]
+check "reset devices of an extracted core: X41 and X57 (got $rd)" [expr {$rd eq [list x41.msky130_fd_pr__pfet_01v8_lvt x57.msky130_fd_pr__pfet_01v8_lvt]}]
+set tmpc [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hawcs_cells_[pid].spice]
+set fh [open $tmpc w]; puts $fh ".subckt hawcs_rpz VDD VSS IN CSAO SHI VBN\n.ends"; close $fh
+check "reset devices of the schematic core by name" [expr {[lindex [meas::reset_devices $tmpc] 0] eq "xrpz.xmf.msky130_fd_pr__pfet_01v8_lvt"}]
+set fh [open $tmpc w]; puts $fh ".subckt hawcs_core VDD VSS IN SHO VBL VBP VBN VCP VCN\n.ends"; close $fh
+fails "a core without its reset devices fails" { meas::reset_devices $tmpc }
+file delete $tmpc
+set ps [meas::read_print [file join $cs print_summary.txt]]
+near "noise summary value" [meas::summary_value $ps onoise_total_r.xsen.rn] 1.25e-3 1e-12
+fails "a missing summary entry fails" { meas::summary_value $ps onoise_total.m.xafe.xcore.xrpz.xmf }
+fails "a garbled summary fails" { meas::read_print [file join $cs print_garbled.txt] }
+
 # --- inl_pct: q = {1,2,3}, the middle peak raised by d: LS residual 2d/3, full scale 3 -> 200 d/9 %
 set d 0.09
 near "inl of one raised point" [meas::inl_pct {1 2 3} [list 1 [expr {2+$d}] 3]] [expr {200.0*$d/9}] 1e-9

@@ -15,7 +15,7 @@ C {iopin.sym} -40 -140 0 0 {name=p4 lab=FB}
 C {opin.sym} -40 -115 0 0 {name=p5 lab=CSAO}
 C {ipin.sym} -40 -90 0 0 {name=p6 lab=VBP}
 C {ipin.sym} -40 -65 0 0 {name=p7 lab=VCP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=lin W=win nf=25 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=lin W=win nf=19 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -24,12 +24,13 @@ C {lab_pin.sym} 220 70 0 1 {name=l_M1_S lab=VDD}
 C {lab_pin.sym} 220 130 0 1 {name=l_M1_D lab=X1}
 C {lab_pin.sym} 180 100 0 0 {name=l_M1_G lab=IN}
 C {lab_pin.sym} 220 100 0 1 {name=l_M1_B lab=VDD}
-T {input, 6.25 uA in weak inversion; W=160 L=1 is
-the minimum of ENC in the .noise sweep of
-width (bench noise_opt): 1/f falls with gate
-area, white noise rises with Cgs; lvt keeps IN
-0.2-0.6 V under VDD; 25 fingers of 6.4 um, the
-shaper copies 4 of them} 260 60 0 0 0.16 0.16 {}
+T {input, 6 uA in weak inversion; W=121.6 L=1
+(19 fingers of 6.4 um) sits at the minimum of
+ENC in the .noise sweep of width with the
+strip's and the reset's true shot noise (bench
+noise_opt): 1/f falls with gate area, white
+noise rises with Cgs; lvt keeps IN 0.2-0.6 V
+under VDD; the shaper copies 3 of the fingers} 260 60 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=2 W=52 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -113,7 +113,7 @@ C {lab_pin.sym} 180 620 0 0 {name=l_NT_G lab=DA2}
 C {lab_pin.sym} 220 620 0 1 {name=l_NT_B lab=VSS}
 T {OTA tail, 1 to 2 nA: gm of a few nS into 10 pF
 gives a loop time constant of about 2 ms} 260 580 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 620 0 0 {name=MRP L=1 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 620 0 0 {name=MRP L=1 W=7.2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -122,10 +122,13 @@ C {lab_pin.sym} 640 590 0 1 {name=l_MRP_S lab=VDD}
 C {lab_pin.sym} 640 650 0 1 {name=l_MRP_D lab=REPL}
 C {lab_pin.sym} 600 620 0 0 {name=l_MRP_G lab=REPL}
 C {lab_pin.sym} 640 620 0 1 {name=l_MRP_B lab=VDD}
-T {replica of IN: two of the input device fingers
-(4 um, L=1) at its current density (0.25 uA
-per finger), as a diode: REPL sits at IN,
-whatever A2 and the holder do} 680 580 0 0 0.16 0.16 {}
+T {replica of IN: an lvt L=1 diode like the input
+(two 3.6 um fingers) at 0.46 uA, 1.3 times the
+input's density: REPL sits a fixed few mV under
+IN, whatever A2 and the holder do; with the
+pair's ln 3 it sets Mf's Vsd near 1.9 UT (one
+6.4 um finger gave 2.4 UT and cut the CSA's
+headroom at ss_cold)} 680 580 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 620 0 0 {name=MRN L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -262,7 +265,7 @@ C {lab_pin.sym} 640 1400 0 1 {name=l_FD_B lab=VDD}
 T {floor: diode-connected copy of MF from the IN
 replica; at 0.1 nA its gate VFL is where MF
 would carry 0.1 nA} 680 1360 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=NFL L=20 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=NFL L=20 W=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -271,7 +274,9 @@ C {lab_pin.sym} 1060 1370 0 1 {name=l_NFL_D lab=VFL}
 C {lab_pin.sym} 1060 1430 0 1 {name=l_NFL_S lab=VSS}
 C {lab_pin.sym} 1020 1400 0 0 {name=l_NFL_G lab=DB}
 C {lab_pin.sym} 1060 1400 0 1 {name=l_NFL_B lab=VSS}
-T {0.1 nA into the floor diode} 1100 1360 0 0 0.16 0.16 {}
+T {two divider units, about 0.2 nA, into the floor
+diode: the reset keeps 0.1 nA or more of saturation
+current at zero leakage at every corner} 1100 1360 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1400 0 0 {name=CFL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1370 0 0 {name=l_CFL_c0 lab=VFL}
 C {lab_pin.sym} 1460 1430 0 0 {name=l_CFL_c1 lab=VDD}

@@ -22,7 +22,7 @@ C {ipin.sym} -40 -140 0 0 {name=p8 lab=VBP}
 C {ipin.sym} -40 -115 0 0 {name=p9 lab=VBN}
 C {ipin.sym} -40 -90 0 0 {name=p10 lab=VCP}
 C {ipin.sym} -40 -65 0 0 {name=p11 lab=VCN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=lin W='win*4/25' nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=lin W='win*3/19' nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -31,9 +31,9 @@ C {lab_pin.sym} 220 70 0 1 {name=l_M1_S lab=VDD}
 C {lab_pin.sym} 220 130 0 1 {name=l_M1_D lab=X1}
 C {lab_pin.sym} 180 100 0 0 {name=l_M1_G lab=SHG}
 C {lab_pin.sym} 220 100 0 1 {name=l_M1_B lab=VDD}
-T {A2 input: 4 of the 25 CSA input fingers, same
-L, 1 uA (1/6.25 of the CSA current), same
-density: SHI - IN within 5 mV (review R1)} 260 60 0 0 0.16 0.16 {}
+T {A2 input: 3 of the 19 CSA input fingers (6.4 um,
+same L), 0.95 uA (3/19 of the CSA current), same
+density: SHI - IN within 1 mV (review R1)} 260 60 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1480 130 0 1 {name=l_MD_S lab=VSS}
 C {lab_pin.sym} 1440 100 0 0 {name=l_MD_G lab=ND}
 C {lab_pin.sym} 1480 100 0 1 {name=l_MD_B lab=VSS}
 T {sink mirror diode, 24 unit fingers} 1520 60 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MS L=10 W=64 nf=64 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MS L=10 W=63 nf=63 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -74,7 +74,7 @@ C {lab_pin.sym} 220 330 0 1 {name=l_MS_D lab=F}
 C {lab_pin.sym} 220 390 0 1 {name=l_MS_S lab=VSS}
 C {lab_pin.sym} 180 360 0 0 {name=l_MS_G lab=ND}
 C {lab_pin.sym} 220 360 0 1 {name=l_MS_B lab=VSS}
-T {fold sink, 64 unit fingers against the diode's
+T {fold sink, 63 unit fingers against the diode's
 24 (1 um each; unequal widths gave the narrow-width
 error): A2's input at the CSA input's density, so
 SHI - IN is under 0.3 mV at three corners and Mpz

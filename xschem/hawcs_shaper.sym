@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname win=@win lin=@lin tau=@tau"
-template="name=x1 win=160 lin=1 tau=1"
+template="name=x1 win=121.6 lin=1 tau=1"
 }
 V {}
 S {}

@@ -1,17 +1,17 @@
 * hawcs_logic, simulation view: rtl/hawcs_logic.sv runs in Icarus through ngspice's d_cosim
 * (adapter benches/cosim/hawcs_logic_cosim.sv, compiled by make logic to build/logic/hawcs_logic_cosim.vvp).
-* Inputs reach it through adc_bridges with one threshold at mid-supply (0.9 V) and no unknown band: with
+* Inputs reach it through adc_bridges with one threshold at mid-supply (vdd/2) and no unknown band: with
 * two thresholds, a slow edge passed through the bridge's unknown state, the RTL saw X, a clock edge through
 * X made two rising edges, and the HIT synchroniser could hold X and lose a count (docs/design-notes.md).
-* Every output leaves through a dac_bridge with 1 ns edges into a kit buffer, so analog nets are driven by
-* kit cells only.
+* Every output leaves through a dac_bridge with 1 ns edges, at the corner's supply (the deck's vdd
+* parameter), into a kit buffer, so analog nets are driven by kit cells only.
 * d_cosim maps the first node of each list to the vector's top bit.
 * The including deck defines the model hawcs_lg, because only the deck knows the vvp file's place:
 *   .model hawcs_lg d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/hawcs_logic_cosim.vvp"]
 .subckt hawcs_logic VDD VSS CLK RST_N EN TRIM_START TRIM_LOAD TI4 TI3 TI2 TI1 TI0 HIT TP
 + C7 C6 C5 C4 C3 C2 C1 C0 T4 T3 T2 T1 T0 BUSY
-.model hawcs_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
-.model hawcs_dac dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n)
+.model hawcs_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+.model hawcs_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 aadc [HIT TI4 TI3 TI2 TI1 TI0 TRIM_LOAD TRIM_START EN RST_N CLK]
 + [dhit dti4 dti3 dti2 dti1 dti0 dld dst den drst dclk] hawcs_adc
 alog [dhit dti4 dti3 dti2 dti1 dti0 dld dst den drst dclk]

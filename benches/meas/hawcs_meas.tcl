@@ -296,6 +296,54 @@ proc meas::sat_margin {vds vdsat vgs vth} {
     return [expr {abs($vds) - max(abs($vdsat), abs($vgs) - abs($vth))}]
 }
 
+# ngspice `print all > FILE` of a plot of single values: a dict name -> value. Fails on an empty file or
+# a line that is not "name = number".
+proc meas::read_print {path} {
+    if {![file exists $path]} { error "read_print: no file $path" }
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set d [dict create]
+    foreach l $lines {
+        set l [string trim $l]
+        if {$l eq ""} continue
+        if {![regexp {^(\S+) = (\S+)$} $l -> k v] || ![string is double -strict $v]} { error "read_print: $path: unread line: $l" }
+        dict set d $k $v
+    }
+    if {![dict size $d]} { error "read_print: $path is empty" }
+    return $d
+}
+
+proc meas::summary_value {sum name} {
+    if {![dict exists $sum $name]} { error "noise summary: $name is missing" }
+    return [dict get $sum $name]
+}
+
+# The reset's devices in the core as the run simulated it (cells.spice): in the schematic core the
+# instances xrpz.xmf and xrpz.xmff; in the extracted core (one flat subckt) the W=1 L=20 lvt PMOS devices
+# between IN and csao whose gate is xrpz_vgf or xrpz_vfl. Returns the ngspice device paths under the core
+# instance (for example xrpz.xmf.msky130_fd_pr__pfet_01v8_lvt); fails unless exactly Mf and MFF are found.
+proc meas::reset_devices {cells} {
+    if {![file exists $cells]} { error "reset_devices: no file $cells" }
+    set fh [open $cells]; set text [read $fh]; close $fh
+    set lvt sky130_fd_pr__pfet_01v8_lvt
+    if {[regexp -nocase {(?n)^\.subckt hawcs_rpz } $text]} { return [list xrpz.xmf.m$lvt xrpz.xmff.m$lvt] }
+    set in 0; set found {}
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\.subckt hawcs_core } $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} { break }
+        if {!$in} continue
+        set f [regexp -all -inline {\S+} $l]
+        if {[llength $f] < 6 || [string tolower [lindex $f 5]] ne $lvt} continue
+        lassign $f name d g s
+        if {![regexp -nocase {(^|\s)w=1(\s|$)} $l] || ![regexp -nocase {(^|\s)l=20(\s|$)} $l]} continue
+        set ends [lsort [list [string tolower $d] [string tolower $s]]]
+        if {$ends ne [list csao in]} continue
+        set gt [string tolower $g]
+        if {$gt eq "xrpz_vgf" || $gt eq "xrpz_vfl"} { lappend found "[string tolower $name].m$lvt" }
+    }
+    if {[llength $found] != 2} { error "reset_devices: found [llength $found] reset devices in the extracted core, expected Mf and MFF" }
+    return $found
+}
+
 # Prints a figure as signoff reads it.
 proc meas::figure {name value} {
     if {![string is double -strict $value]} { error "figure $name: not a number: $value" }

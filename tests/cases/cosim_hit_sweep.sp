@@ -6,7 +6,8 @@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @ROOT@/benches/cosim/hawcs_logic_cosim.spice
 .model hawcs_lg d_cosim simulation="ivlng" sim_args=["@ROOT@/build/logic/hawcs_logic_cosim.vvp"]
-vdd VDD 0 1.8
+.param vdd=1.8
+vdd VDD 0 {vdd}
 xlog VDD 0 CLK RST_N EN TS TL 0 0 0 0 0 HITB TP C7 C6 C5 C4 C3 C2 C1 C0 T4 T3 T2 T1 T0 BUSY hawcs_logic
 vclk CLKS 0 pulse(0 1.8 50n 1n 1n 99n 200n)
 rclk CLKS CLK 100

@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlist logic synth test channel signoff check plots layout clean
 
-all: netlist logic synth
+all: netlist logic synth layout
 
 netlist: $(NETS) build/core/hawcs_core.spice
 

@@ -1,8 +1,8 @@
 * hawcs_core: charge amplifier + reset and pole-zero pair + shaper, the core that is drawn later.
 * Leaf cells come from xschem (build/xschem); this level only wires them. It carries no estimated wire
 * loads: the core is drawn (layout/hawcs_core.tcl), and its wiring comes from the extraction.
-* Parameters: win (input width, um) and tau (scale of both shaping resistors) exist for the .noise
-* sweeps of bench noise_opt; the design values are the defaults.
+* Parameters: win (input width, um) and tau (scale of both shaping resistors), at their design values;
+* bench noise_opt sweeps them on its own copy of this level (benches/lib/afe_leaves.spice).
 .subckt hawcs_core VDD VSS IN SHO VBL VBP VBN VCP VCN win=121.6 tau=1
 xcsa VDD VSS IN IN CSAO VBP VCP hawcs_csa win=win
 xrpz VDD VSS IN CSAO SHI VBN hawcs_rpz

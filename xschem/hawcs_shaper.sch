@@ -148,14 +148,14 @@ C {lab_pin.sym} 200 850 0 0 {name=l_CSH_c0 lab=SHI}
 C {lab_pin.sym} 200 910 0 0 {name=l_CSH_c1 lab=A2O}
 T {Csh 0.256 pF: gain N*Q/Csh, 23 uV per electron
 at SHO} 260 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='2814*tau' model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='1944*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 850 0 0 {name=l_RSH_P lab=A2O}
 C {lab_pin.sym} 620 910 0 0 {name=l_RSH_M lab=SHI}
 C {lab_pin.sym} 600 880 0 0 {name=l_RSH_B lab=VDD}
 T {Rsh 2.8 MOhm (995 Ohm per um at W=0.35):
 Rsh*Csh = 0.72 us; body on the VDD n-well
 shield} 680 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='1407*tau' model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='972*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 850 0 0 {name=l_R2_P lab=A2O}
 C {lab_pin.sym} 1040 910 0 0 {name=l_R2_M lab=SHO}
 C {lab_pin.sym} 1020 880 0 0 {name=l_R2_B lab=VDD}

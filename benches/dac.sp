@@ -27,7 +27,7 @@ rs4 S4 B4 1k
 * the test plate stays at VDD; the bits reach the front end through kit buffers
 xlog VDD 0 B4 B3 B2 B1 B0 TP T4 T3 T2 T1 T0 hawcs_code_logic
 * HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
-* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (doc/design-notes.md)
 .ic v(hit)=0
 .control
 tran 20n 340u

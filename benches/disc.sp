@@ -79,7 +79,7 @@ cw_vthl VTHL 0 20f
 * SHO - VTHL in mV, a probe
 bd D 0 v = 1000*(v(SHO) - v(VTHL))
 * HIT held at its idle state (0) while the operating point is solved, released at t = 0, as in the
-* channel's benches (docs/design-notes.md, "Operating point at ff_hot")
+* channel's benches (doc/design-notes.md, "Operating point at ff_hot")
 .ic v(hit)=0
 .save v(hit) v(d) i(vdi) v(vdd) v(k) v(vbn) v(vbp)
 .control

@@ -1,13 +1,13 @@
-* HAWCS function: the whole channel with its logic (rtl/hawcs_logic.sv in d_cosim), every analog block on
-* transistors. Reset, a trim search (VCAL set for 1500 e-), then EN (COUNT cleared), then 64 pulses of
-* 3000 e- at 100 kHz from the strip model. The clock (5 MHz) and the control inputs come from tester
-* sources through 100 Ohm (1 ns edges, the clock's 3 ns). COUNT, TRIM and BUSY at the end go to function_post.tcl.
+* HAWCS function: the whole channel with its logic (rtl/hawcs_logic.sv as XSPICE gates, make logic), every
+* analog block on transistors. Reset, a trim search (VCAL set for 1500 e-), then EN (COUNT cleared), then 64
+* pulses of 3000 e- at 100 kHz from the strip model. The control inputs come from tester sources through
+* 100 Ohm (1 ns edges); the tester's 5 MHz clock is a digital source inside the logic's view (fclk). COUNT,
+* TRIM and BUSY at the end go to function_post.tcl.
 .include spice/hawcs_afe.spice
 .include spice/hawcs_channel.spice
-.include benches/cosim/hawcs_logic_cosim.spice
+.include build/logic/hawcs_logic_xspice.spice
 .include benches/lib/sensor.spice
-.model hawcs_lg d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/hawcs_logic_cosim.vvp"]
-.param ithr=220n q=3000 qcal=1500 ctest=9.25f tsearch=5u ten=850u tp0=860u
+.param ithr=220n q=3000 qcal=1500 ctest=9.25f tsearch=5u ten=850u tp0=860u fclk=5e6
 vdd VDD 0 {vdd}
 xch VDD 0 IN ITHR VCAL CLK RST_N EN TRIM_START TRIM_LOAD TI4 TI3 TI2 TI1 TI0
 + C7 C6 C5 C4 C3 C2 C1 C0 T4 T3 T2 T1 T0 BUSY SHO VTHL hawcs_channel
@@ -21,12 +21,8 @@ rthr VDD ITHR 100meg
 vcal VCALS 0 {vdd-qcal*1.602176634e-19/ctest}
 rcal VCALS VCAL 1k
 ccal VCAL 0 1n
-* tester: clock 5 MHz, reset, search start, enable; trim load and stored code unused (0)
-* the clock: 5 MHz with smooth 3 ns edges (tanh of a sine), through 100 Ohm: no breakpoints at its edges,
-* so the time step between edges stays at the 50 ns ceiling; the logic sees each edge at the first time
-* point past mid-supply, at most 50 ns late (benches/trim.tcl has the same clock)
-bclk CLKS 0 v={vdd}/2*(1+tanh(20*sin(2*pi*5e6*(time-50n)-pi/2+0.05)))
-rclk CLKS CLK 100
+* tester: reset, search start, enable; trim load and stored code unused (0); the clock is in the logic's
+* view, so CLK is left to that view's load
 vrst RSTS 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst RSTS RST_N 100
 vst STS 0 pwl(0 0 {tsearch} 0 {tsearch+1n} {vdd} {tsearch+1u} {vdd} {tsearch+1.001u} 0)
@@ -40,12 +36,13 @@ vti2 TI2 0 0
 vti1 TI1 0 0
 vti0 TI0 0 0
 * HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
-* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (doc/design-notes.md)
 .ic v(xch.hit)=0
-* KLU: a third less time here; this deck runs no .noise
+* KLU: a third less time here; this deck runs no .noise. The step ceiling, 250 ns, gives each 1 us
+* pulse at least four points wherever the error control would allow longer steps
 .option klu
 .control
-tran 20n 1.51m 0 50n
+tran 20n 1.51m 0 250n
 * the threshold between pulses (VTHL - SHO), SHO for the gain and the injected charge (review R17)
 let d = v(vthl) - v(sho)
 let qin = integ(i(vqm))

@@ -14,7 +14,7 @@ rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
 .ic v(xafe.xcore.xsh.vh)={vdd}
 * HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
-* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (doc/design-notes.md)
 .ic v(hit)=0
 .control
 tran 10u 120m

@@ -1,7 +1,7 @@
 * HAWCS operating point at the strip's 0.35 nA, and at 0 and 3 nA of leakage: SHI - IN (review R1), the
 * holder's current read from its device (R6), Mf's Vsd, SHO - VBL, VTHL - VBL at code 16, the quiescent
 * supply current, VGF; the two sides' conductances of the pole-zero pair (R12); the headroom of every device
-* meant to be in saturation (R15); at 0 nA the reset's floor, at 3 nA the holder's current, and the
+* meant to be in saturation (R15); at 0 nA the reset's floor, at 0 and 3 nA the holder's current, and the
 * baseline at both. Front end on transistors, static kit-cell logic (plate at VDD, code 16), the strip
 * model on IN, ITHR from a tester source. The devices' values go to op_devices.txt for
 * benches/meas/op_post.tcl. The core is wired from its leaf schematics (benches/lib/afe_leaves.spice):
@@ -61,25 +61,68 @@ end
 * floor copies, which work at a Vsd of about 1.8 UT) and the anti-latch diode, the comparators' outputs
 * (the holder's gate, the discriminator's latch), start-up devices that are off at the operating point,
 * and the triode lower halves of deliberately stacked devices
-foreach d xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xm2.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xms.msky130_fd_pr__nfet_01v8 xcore.xcsa.xm4.msky130_fd_pr__nfet_01v8 xcore.xcsa.xm5.msky130_fd_pr__pfet_01v8 xcore.xcsa.xm7.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xm8.msky130_fd_pr__pfet_01v8 xcore.xcsa.xmpb.msky130_fd_pr__pfet_01v8 xcore.xrpz.xn1.msky130_fd_pr__nfet_01v8 xcore.xrpz.xp2.msky130_fd_pr__pfet_01v8 xcore.xrpz.xp3.msky130_fd_pr__pfet_01v8 xcore.xrpz.xnt.msky130_fd_pr__nfet_01v8 xcore.xrpz.xmrn.msky130_fd_pr__nfet_01v8 xcore.xrpz.xma.msky130_fd_pr__nfet_01v8 xcore.xrpz.xmb.msky130_fd_pr__nfet_01v8 xcore.xrpz.xla2.msky130_fd_pr__pfet_01v8_lvt xcore.xrpz.xno.msky130_fd_pr__nfet_01v8 xcore.xrpz.xpo.msky130_fd_pr__pfet_01v8_lvt xcore.xrpz.xnfl.msky130_fd_pr__nfet_01v8 xcore.xsh.xm1.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm2.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xms.msky130_fd_pr__nfet_01v8 xcore.xsh.xm4.msky130_fd_pr__nfet_01v8 xcore.xsh.xm5.msky130_fd_pr__pfet_01v8 xcore.xsh.xm6.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm7.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm8.msky130_fd_pr__pfet_01v8 xcore.xsh.xmpb.msky130_fd_pr__pfet_01v8 xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xhn1.msky130_fd_pr__nfet_01v8 xcore.xsh.xhp3.msky130_fd_pr__pfet_01v8 xcore.xsh.xhnt.msky130_fd_pr__nfet_01v8 xcore.xsh.xhma.msky130_fd_pr__nfet_01v8 xcore.xsh.xhmb.msky130_fd_pr__nfet_01v8 xcore.xsh.xhla2.msky130_fd_pr__pfet_01v8 xcore.xsh.xhno.msky130_fd_pr__nfet_01v8 xcore.xsh.xhpo.msky130_fd_pr__pfet_01v8 xcore.xsh.xgnt.msky130_fd_pr__nfet_01v8 xcore.xsh.xgm1.msky130_fd_pr__nfet_01v8 xcore.xsh.xgm2.msky130_fd_pr__nfet_01v8 xcore.xsh.xhou.msky130_fd_pr__pfet_01v8
+foreach d xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xm2.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xms.msky130_fd_pr__nfet_01v8 xcore.xcsa.xm4.msky130_fd_pr__nfet_01v8 xcore.xcsa.xm5.msky130_fd_pr__pfet_01v8 xcore.xcsa.xm7.msky130_fd_pr__pfet_01v8_lvt xcore.xcsa.xm8.msky130_fd_pr__pfet_01v8 xcore.xcsa.xmpb.msky130_fd_pr__pfet_01v8 xcore.xrpz.xn1.msky130_fd_pr__nfet_01v8 xcore.xrpz.xp2.msky130_fd_pr__pfet_01v8 xcore.xrpz.xp3.msky130_fd_pr__pfet_01v8 xcore.xrpz.xnt.msky130_fd_pr__nfet_01v8 xcore.xrpz.xmrn.msky130_fd_pr__nfet_01v8 xcore.xrpz.xma.msky130_fd_pr__nfet_01v8 xcore.xrpz.xmb.msky130_fd_pr__nfet_01v8 xcore.xrpz.xla2.msky130_fd_pr__pfet_01v8_lvt xcore.xrpz.xno.msky130_fd_pr__nfet_01v8 xcore.xrpz.xpo.msky130_fd_pr__pfet_01v8_lvt xcore.xrpz.xnfl.msky130_fd_pr__nfet_01v8 xcore.xsh.xm1.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm2.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xms.msky130_fd_pr__nfet_01v8 xcore.xsh.xm4.msky130_fd_pr__nfet_01v8 xcore.xsh.xm5.msky130_fd_pr__pfet_01v8 xcore.xsh.xm6.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm7.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xm8.msky130_fd_pr__pfet_01v8 xcore.xsh.xmpb.msky130_fd_pr__pfet_01v8 xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt xcore.xsh.xhn1.msky130_fd_pr__nfet_01v8 xcore.xsh.xhp3.msky130_fd_pr__pfet_01v8 xcore.xsh.xhnt.msky130_fd_pr__nfet_01v8 xcore.xsh.xhma.msky130_fd_pr__nfet_01v8 xcore.xsh.xhmb.msky130_fd_pr__nfet_01v8 xcore.xsh.xhla2.msky130_fd_pr__pfet_01v8 xcore.xsh.xhno.msky130_fd_pr__nfet_01v8 xcore.xsh.xhpo.msky130_fd_pr__pfet_01v8 xcore.xsh.xgnt.msky130_fd_pr__nfet_01v8 xcore.xsh.xgm1.msky130_fd_pr__nfet_01v8 xcore.xsh.xgm2.msky130_fd_pr__nfet_01v8 xcore.xsh.xhou.msky130_fd_pr__pfet_01v8 xcore.xsh.xmbl2.msky130_fd_pr__pfet_01v8
   echo "dev $d sat" >> op_devices.txt
   show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
 end
-* the baseline and the reset from 0 to 3 nA of leakage
+foreach d xbias.xmpa.msky130_fd_pr__pfet_01v8 xbias.xmpac.msky130_fd_pr__pfet_01v8_lvt xbias.xmn2c.msky130_fd_pr__nfet_01v8_lvt xbias.xmn2.msky130_fd_pr__nfet_01v8_lvt xbias.xmc1.msky130_fd_pr__pfet_01v8 xbias.xmbn1.msky130_fd_pr__pfet_01v8 xbias.xmbn2.msky130_fd_pr__pfet_01v8_lvt xbias.xmbp4.msky130_fd_pr__nfet_01v8_lvt xbias.xmbp3.msky130_fd_pr__nfet_01v8 xbias.xmcp4.msky130_fd_pr__nfet_01v8_lvt xbias.xmcp3.msky130_fd_pr__nfet_01v8 xbias.xmcn1.msky130_fd_pr__pfet_01v8
+  echo "dev $d sat" >> op_devices.txt
+  show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
+end
+foreach d xbias.xmcn2.msky130_fd_pr__pfet_01v8_lvt xbias.xmbl4.msky130_fd_pr__nfet_01v8_lvt xbias.xmbl3.msky130_fd_pr__nfet_01v8 xdisc.xmf1.msky130_fd_pr__nfet_01v8_lvt xdisc.xmf2.msky130_fd_pr__nfet_01v8_lvt xdisc.xms1t[0].msky130_fd_pr__nfet_01v8 xdisc.xms1t[1].msky130_fd_pr__nfet_01v8 xdisc.xms1t[2].msky130_fd_pr__nfet_01v8 xdisc.xms2t[0].msky130_fd_pr__nfet_01v8 xdisc.xms2t[1].msky130_fd_pr__nfet_01v8 xdisc.xms2t[2].msky130_fd_pr__nfet_01v8 xdisc.xmtl[0].msky130_fd_pr__nfet_01v8
+  echo "dev $d sat" >> op_devices.txt
+  show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
+end
+foreach d xdisc.xmtl[4].msky130_fd_pr__nfet_01v8 xdisc.xmtl[8].msky130_fd_pr__nfet_01v8 xdisc.xmn1.msky130_fd_pr__nfet_01v8_lvt xdisc.xmn2.msky130_fd_pr__nfet_01v8_lvt xdisc.xmc1.msky130_fd_pr__nfet_01v8_lvt xdisc.xmc2.msky130_fd_pr__nfet_01v8_lvt xdisc.xmt4[0].msky130_fd_pr__nfet_01v8 xdisc.xmt4[1].msky130_fd_pr__nfet_01v8 xtdac.xm1.msky130_fd_pr__nfet_01v8 xtdac.xm2.msky130_fd_pr__nfet_01v8 xtdac.xmt.msky130_fd_pr__nfet_01v8 xtdac.xm3b.msky130_fd_pr__pfet_01v8_lvt
+  echo "dev $d sat" >> op_devices.txt
+  show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
+end
+foreach d xtdac.xm4b.msky130_fd_pr__pfet_01v8_lvt xtdac.xmni1.msky130_fd_pr__nfet_01v8 xtdac.xmni2.msky130_fd_pr__nfet_01v8 xtdac.xmni3.msky130_fd_pr__nfet_01v8 xtdac.xmsf.msky130_fd_pr__pfet_01v8_lvt xtdac.xmsc.msky130_fd_pr__pfet_01v8_lvt xtdac.xmb0.msky130_fd_pr__pfet_01v8 xtdac.xmb1[0].msky130_fd_pr__pfet_01v8 xtdac.xmb1[1].msky130_fd_pr__pfet_01v8 xtdac.xmb2[0].msky130_fd_pr__pfet_01v8 xtdac.xmb2[1].msky130_fd_pr__pfet_01v8 xtdac.xmb2[2].msky130_fd_pr__pfet_01v8
+  echo "dev $d sat" >> op_devices.txt
+  show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
+end
+foreach d xtdac.xmb2[3].msky130_fd_pr__pfet_01v8 xtdac.xmb3[0].msky130_fd_pr__pfet_01v8 xtdac.xmb3[1].msky130_fd_pr__pfet_01v8 xtdac.xmb3[2].msky130_fd_pr__pfet_01v8 xtdac.xmb3[3].msky130_fd_pr__pfet_01v8 xtdac.xmb3[4].msky130_fd_pr__pfet_01v8 xtdac.xmb3[5].msky130_fd_pr__pfet_01v8 xtdac.xmb3[6].msky130_fd_pr__pfet_01v8 xtdac.xmb3[7].msky130_fd_pr__pfet_01v8 xtdac.xmb4[0].msky130_fd_pr__pfet_01v8 xtdac.xmb4[1].msky130_fd_pr__pfet_01v8 xtdac.xmb4[2].msky130_fd_pr__pfet_01v8
+  echo "dev $d sat" >> op_devices.txt
+  show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
+end
+foreach d xtdac.xmb4[3].msky130_fd_pr__pfet_01v8 xtdac.xmb4[4].msky130_fd_pr__pfet_01v8 xtdac.xmb4[5].msky130_fd_pr__pfet_01v8 xtdac.xmb4[6].msky130_fd_pr__pfet_01v8 xtdac.xmb4[7].msky130_fd_pr__pfet_01v8 xtdac.xmb4[8].msky130_fd_pr__pfet_01v8 xtdac.xmb4[9].msky130_fd_pr__pfet_01v8 xtdac.xmb4[10].msky130_fd_pr__pfet_01v8 xtdac.xmb4[11].msky130_fd_pr__pfet_01v8 xtdac.xmb4[12].msky130_fd_pr__pfet_01v8 xtdac.xmb4[13].msky130_fd_pr__pfet_01v8 xtdac.xmb4[14].msky130_fd_pr__pfet_01v8
+  echo "dev $d sat" >> op_devices.txt
+  show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
+end
+foreach d xtdac.xmb4[15].msky130_fd_pr__pfet_01v8
+  echo "dev $d sat" >> op_devices.txt
+  show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
+end
+* the baseline and the reset from 0 to 3 nA of leakage; an operating point that is not the channel's own
+* prints no figures, as above
 alterparam ilk=1e-15
 reset
 op
 let sho_vbl_0na_mv = 1000*(v(sho) - v(xafe.vbl))
 let g0 = @m.xafe.xcore.xrpz.xmf.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xafe.xcore.xrpz.xmff.msky130_fd_pr__pfet_01v8_lvt[gds]
 let reset_g0_ns = 1e9*g0
-echo "sho_vbl_0na_mv = $&sho_vbl_0na_mv"
-echo "reset_g0_ns = $&reset_g0_ns"
+let holder_0na_na = 1e9*abs(@m.xafe.xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt[id])
+let ihold_na = 1e9*i(vhold)
+let idd_ua = -1e6*i(vdd)
+if abs(ihold_na) < 100 & abs(sho_vbl_0na_mv) < 30 & idd_ua > 12 & idd_ua < 45
+  echo "sho_vbl_0na_mv = $&sho_vbl_0na_mv"
+  echo "reset_g0_ns = $&reset_g0_ns"
+  echo "holder_0na_na = $&holder_0na_na"
+else
+  echo "op: at 0 nA not the channel's operating point: sho-vbl $&sho_vbl_0na_mv mV, idd $&idd_ua uA"
+end
 alterparam ilk=3n
 reset
 op
 let sho_vbl_3na_mv = 1000*(v(sho) - v(xafe.vbl))
 let holder_3na_na = 1e9*abs(@m.xafe.xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt[id])
-echo "sho_vbl_3na_mv = $&sho_vbl_3na_mv"
-echo "holder_3na_na = $&holder_3na_na"
+let ihold_na = 1e9*i(vhold)
+let idd_ua = -1e6*i(vdd)
+if abs(ihold_na) < 100 & abs(sho_vbl_3na_mv) < 30 & idd_ua > 12 & idd_ua < 45
+  echo "sho_vbl_3na_mv = $&sho_vbl_3na_mv"
+  echo "holder_3na_na = $&holder_3na_na"
+else
+  echo "op: at 3 nA not the channel's operating point: sho-vbl $&sho_vbl_3na_mv mV, idd $&idd_ua uA"
+end
 .endc
 .end

@@ -30,7 +30,7 @@ vti2 TI2 0 0
 vti1 TI1 0 0
 vti0 TI0 0 0
 * HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
-* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (docs/design-notes.md)
+* gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (doc/design-notes.md)
 .ic v(xch.hit)=0
 .control
 tran 10n 41u

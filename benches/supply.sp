@@ -1,13 +1,8 @@
-* HAWCS supply rejection: 20 mVpp square ripples with 2 ns edges on VDD, centred on the nominal supply
-* (+10 mV, then -10 mV, ...), so that the ripple does not also move the supply's mean. Four transients,
-* each with a 3000 e- pulse at 5 us for its own gain and the ripple from 30 us:
-*   1. 1 MHz, the strip's return filtered to VDD on the board (1 MOhm and 10 nF, 10 ms: a board
-*      requirement of the datasheet): the specification's figure;
-*   2. 1 MHz, the return tied to VDD: the chip alone;
-*   3. 100 kHz, board return (review R14: the low-frequency path; no false HIT);
-*   4. 100 kHz, the chip alone.
-* d = SHO - VTHL, SHO, the injected charge and HIT of each run go to benches/meas/supply_post.tcl, which
-* reads each disturbance from the ripple's first edge.
+* HAWCS supply rejection: 20 mVpp square ripples with 2 ns edges on VDD, centred on the nominal supply so
+* that the ripple does not also move its mean; the disturbance of SHO - VTHL from the ripple's first edge
+* (benches/meas/supply_post.tcl), at 1 MHz (the specification's row) and 100 kHz (review R14), each with
+* the strip's return filtered on the board (1 MOhm and 10 nF, 10 ms: a board requirement of the
+* datasheet) and tied to VDD (the chip alone).
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
 .param ithr=220n q=3000 frip=1meg rtie=1e15
@@ -26,7 +21,7 @@ vcal VCAL 0 {vdd}
 * gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (doc/design-notes.md)
 .ic v(hit)=0
 .control
-* 1. 1 MHz, board return
+* 1 MHz, board return; each transient carries a 3000 e- pulse at 5 us for its own gain, the ripple from 30 us
 tran 2n 45u 0 20n
 let d = v(sho) - v(vthl)
 let qin = integ(i(vqm))

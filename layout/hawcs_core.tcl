@@ -14,11 +14,15 @@
 #   above it, rows of devices no wider than the band, packed from the blocks' tables below (which list
 #   every device of the schematic by its instance name), each with a routing channel of M3 tracks above it;
 #   at the top, three rows of the shaper's quiet nets (filter, holder inputs, hold-off) in a fixed order,
-#   each ending at the spine. Every device hangs from its row's top.
-#   spine, at the right: one vertical M4 trunk for each net that leaves a channel; ports are labelled there.
+#   each ending at the right spine. Every device hangs from its row's top.
+#   spines: one vertical M4 trunk for each net that leaves a channel, at the right for the nets that ride
+#   VDD (then VDD, then the switching nets), at the left for the nets held from VSS (then VSS); ports are
+#   labelled there.
 # Wiring: each device terminal rises on a short M2 stub (M4 for MIM plates) to its net's M3 track in the
-# channel above its row; a track that leaves the channel runs right to its trunk. VDD and VSS have wide
-# tracks and trunks, and are the shields between the shaper's quiet nets and its switching nets.
+# channel above its row; a track that leaves the channel runs to its trunk. The supply's ripple orders
+# them (see Channels): a net that rides VDD never lies beside one held from VSS, and has VDD under it
+# (M1 under its tracks and the right spine; n-well and M1 under the band). VDD and VSS have wide tracks and
+# trunks, and are also the shields between the shaper's quiet nets and its switching nets.
 # IN never enters a channel: it is one straight M4 line from Mf's and Mff's sources up over XM1 (a via
 # stack into each gate bar) to Cf's top plate, inside a VDD sleeve on M4 (0.3 um either side, closed at
 # Mf's end, open at Cf's), over n-well or VDD metal 3 all the way; the sleeve ties to VDD through that M3
@@ -275,6 +279,15 @@ proc mim_draw {name ox oy} {
     lassign [nets $name] nt nb
     lassign $tp a b c d; lappend stubs [list [expr {($a+$c)/2.0+$ox}] [expr {$d+$oy}] $nt m4]
     lassign $bp a b c d; lappend stubs [list [expr {($a+$c)/2.0+$ox}] [expr {$d+$oy}] $nb m4]
+    if {[family $nt] in {R V} && [family $nb] in {R V}} {
+        # M1 (VDD) under a capacitor whose plates both ride VDD: the fringe of its plates' edges ends on
+        # VDD, not on the substrate (an n-well takes only their area: Magic gives the fringe to the
+        # substrate through it); its own VDD stub at the left
+        lassign $bb a b c d
+        r metal1 [expr {$a + $ox - 0.6}] [expr {$b + $oy - 0.4}] [expr {$c + $ox + 0.6}] [expr {$d + $oy}]
+        set x [expr {$a + $ox - 0.3}]; set y [expr {$d + $oy - 0.3}]
+        via1 $x $y; lappend stubs [list $x $y VDD m2]
+    }
 }
 proc res_cell {name} {
     # res_high_po W=0.35 as an even number of equal straight legs (the generator's nx, no snake) that
@@ -440,13 +453,16 @@ proc row {x0 y0 names} {
 array set kind_draw {mos mos_draw mim mim_draw res res_draw}
 
 #---------------------------------------------------------------------------------------------------
-# Channels: one M3 track per net, in the order of its leftmost stub (quiet nets, VDD, the others, VSS,
-# switching nets where a channel holds quiet or switching nets); the spine joins the channels.
-# VDD and VSS get wide tracks and trunks (low-impedance supply and shield, not current: the core
-# draws about 10 uA).
+# Channels: one M3 track per net. The supply's ripple sets their order: the nets that ride VDD (family R)
+# and the nets held from VSS (family G) never lie side by side. From the row below upward a channel holds
+# the R tracks, VDD, the switching tracks (D), VSS and the G tracks; an R or D track runs right to its trunk in
+# the right spine (D beyond VDD), a G track left to its trunk in the left spine, so that no track of one family
+# passes a trunk of the other. M1 tied to VDD lies under the R tracks and under the right spine (the
+# substrate under them is VSS); the G tracks and the left spine lie over the substrate. VDD and VSS get
+# wide tracks and trunks (shields, not current: the core draws about 10 uA).
 #---------------------------------------------------------------------------------------------------
 set TS 0.3           ;# M3 track spacing
-set chans {}         ;# {name y0 top {net y ...} {net {x1 x2} ...}}
+set chans {}         ;# {name y0 top {net y ...} {net {x1 x2} ...} {xmin xmax} {VDD stub x ...} {G, VSS, D stub x ...}}
 proc twidth {n} { expr {$n in {VDD VSS} ? 1.0 : 0.4} }
 proc channel {cname y0 order} {
     global stubs TS chans
@@ -462,6 +478,7 @@ proc channel {cname y0 order} {
     set ty [dict create]; set span [dict create]
     set yn [expr {$y0 + 0.5}]
     foreach n $order { set w [twidth $n]; dict set ty $n [expr {$yn + $w/2.0}]; set yn [expr {$yn + $w + $TS}] }
+    set xs {}; set vdd {}; set cross {}
     foreach s [lsort -real -index 0 $stubs] {
         lassign $s x y n layer
         if {![dict exists $ty $n]} { die "$cname: no track for net $n" }
@@ -474,40 +491,110 @@ proc channel {cname y0 order} {
         set last($layer,$n) $x
         if {[dict exists $span $n]} { lassign [dict get $span $n] a b; dict set span $n [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
         } else { dict set span $n [list $x $x] }
+        lappend xs $x
+        if {$n eq "VDD" && $layer eq "m2"} { lappend vdd $x }
+        if {$layer eq "m2" && [family $n] in {G S D}} { lappend cross $x }
     }
     set stubs {}
     set top [expr {$yn - $TS + 0.3}]
-    lappend chans [list $cname $y0 $top $ty $span]
+    lappend chans [list $cname $y0 $top $ty $span [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] $vdd $cross]
     return $top
 }
 proc trunkw {n} { expr {$n in {VDD VSS} ? 2.8 : 0.4} }
-proc spine {x0 order ports} {
-    # trunks (M4, 0.4 apart) for every net in order; tracks run right to them
-    global chans
-    set tx [dict create]; set x $x0
-    foreach n $order { set w [trunkw $n]; dict set tx $n [expr {$x + $w/2.0}]; set x [expr {$x + $w + 0.4}] }
+proc spines {xl xr ports} {
+    # the right spine (R trunks from the rows outward, VDD, the switching trunks) from xr rightward, the
+    # left spine (G trunks, then VSS) from xl leftward; every net that leaves its channel, and every port,
+    # has a trunk. Returns the right spine's outer edge.
+    global chans quiet
+    set count [dict create]
+    foreach c $chans { dict for {n -} [lindex $c 3] { dict incr count $n } }
+    set trunks {}
+    foreach n $ports { if {[dict exists $count $n]} { lappend trunks $n } }
+    foreach n [lsort [dict keys $count]] { if {[dict get $count $n] > 1 && $n ni $trunks} { lappend trunks $n } }
+    set R {}; set G {}; set D {}
+    foreach n $trunks { switch [family $n] { R { lappend R $n } G { lappend G $n } D { lappend D $n } } }
+    # CSAO nearest the rows, SHI next to VDD (the plates of Cpz apart); quiet G trunks beside VSS
+    set rq [lmap n $R { expr {$n in $quiet ? $n : [continue]} }]
+    set ro [lmap n $R { expr {$n ni $quiet && $n ni {CSAO SHI} ? $n : [continue]} }]
+    set rorder [concat [lsearch -all -inline $R CSAO] $ro $rq [lsearch -all -inline $R SHI] VDD]
+    set gq [lmap n $G { expr {$n in $quiet ? $n : [continue]} }]
+    set go [lmap n $G { expr {$n ni $quiet ? $n : [continue]} }]
+    set lorder [concat $go $gq VSS]
+    # the switching trunks outermost on the right, beyond VDD: the quiet rows end at the right spine with
+    # their switching devices, and those tracks stay short
+    set rorder [concat $rorder $D]
+    set tx [dict create]
+    set x $xr
+    foreach n $rorder { set w [trunkw $n]; dict set tx $n [expr {$x + $w/2.0}]; set x [expr {$x + $w + 0.4}] }
+    set xend [expr {$x - 0.4}]
+    set x $xl
+    foreach n $lorder { set w [trunkw $n]; dict set tx $n [expr {$x - $w/2.0}]; set x [expr {$x - $w - 0.4}] }
     set ext [dict create]
+    set ylo 1e9; set yhi -1e9
     foreach c $chans {
-        lassign $c cname y0 top ty span
+        lassign $c cname y0 top ty span xmm vdd cross
+        lassign $xmm xmin xmax
         dict for {n yt} $ty {
-            if {![dict exists $span $n]} { die "$cname: track $n has no stub" }
-            lassign [dict get $span $n] a b
+            set f [family $n]
+            if {$n eq "VDD"} { set a [expr {$xmin - 0.6}]; set b [dict get $tx VDD]
+            } elseif {$n eq "VSS"} { set a [dict get $tx VSS]; set b [expr {$xmax + 0.6}]
+            } else {
+                if {![dict exists $span $n]} { die "$cname: track $n has no stub" }
+                lassign [dict get $span $n] a b
+                if {[dict exists $tx $n]} { if {$f in {R D}} { set b [dict get $tx $n] } else { set a [dict get $tx $n] } }
+            }
             if {[dict exists $tx $n]} {
-                set b [dict get $tx $n]
-                if {$n in {VDD VSS}} { foreach dx {-0.9 0 0.9} { via3 [expr {$b + $dx}] $yt } ; set b [expr {$b + 1.0}] } else { via3 $b $yt }
+                set t [dict get $tx $n]
+                if {$n in {VDD VSS}} {
+                    foreach dx {-0.9 0 0.9} { via3 [expr {$t + $dx}] $yt }
+                    if {$n eq "VDD"} { set b [expr {$b + 1.0}] } else { set a [expr {$a - 1.0}] }
+                } else { via3 $t $yt }
                 if {[dict exists $ext $n]} { lassign [dict get $ext $n] p q; dict set ext $n [list [expr {min($p,$yt)}] [expr {max($q,$yt)}]]
                 } else { dict set ext $n [list $yt $yt] }
             }
             hw metal3 [expr {$a - 0.2}] [expr {$b + 0.2}] $yt [twidth $n]
+            set ylo [expr {min($ylo, $yt)}]; set yhi [expr {max($yhi, $yt)}]
+        }
+        # M1 (VDD) under the R tracks, from the leftmost R stub to the right spine, tied to VDD at every
+        # VDD stub of the channel and beside the spine
+        set ys {}; set xr0 1e9
+        dict for {n yt} $ty { if {[family $n] in {R V}} { lappend ys $yt; if {$n ne "VDD" && [dict exists $span $n]} { set xr0 [expr {min($xr0, [lindex [dict get $span $n] 0])}] } } }
+        if {[dict exists $ty VDD] && [llength $ys] > 1} {
+            set yv [dict get $ty VDD]
+            # (0.55 um above a row's top: 0.28 um from a kit cell's VPWR rail, which overhangs it by 0.24;
+            # over the band, into the MIM array's tap line)
+            set y1 [expr {max($y0 - ($cname eq "band" ? 0.5 : 0.25), [tcl::mathfunc::min {*}$ys] - 1.2)}]
+            set y2 [expr {min($top + 0.3, [tcl::mathfunc::max {*}$ys] + 1.2)}]
+            # the floor stops 0.3 um past VDD's centre on the side away from the R tracks
+            if {[tcl::mathfunc::max {*}$ys] == $yv} { set y2 [expr {$yv + 0.3}] } elseif {[tcl::mathfunc::min {*}$ys] == $yv} { set y1 [expr {$yv - 0.3}] }
+            r metal1 [expr {$xr0 - 1.2}] $y1 [expr {$xr - 1.0}] $y2
+            # a slot in the floor under every G, VSS and D stub that crosses it (the substrate, not VDD,
+            # under a G stub), slots closer than 0.5 um as one, none within 1.3 um of a VDD stub
+            set slots {}
+            foreach x [lsort -real $cross] {
+                set near 0; foreach v $vdd { if {abs($v - $x) < 0.8 + 0.5} { set near 1 } }
+                if {$near} continue
+                set a [expr {$x - 0.5}]; set b [expr {$x + 0.5}]
+                if {[llength $slots] && $a - [lindex $slots end 1] < 0.5} { lset slots end 1 $b } else { lappend slots [list $a $b] }
+            }
+            # (the slots stop short of VDD's track, where the floor stays whole and ties every tooth)
+            if {$yv > ($y1 + $y2)/2.0} { set s1 $y1; set s2 [expr {$yv - 0.65}] } else { set s1 [expr {$yv + 0.65}]; set s2 $y2 }
+            foreach sl $slots { lassign $sl a b
+                if {$b < $xr0 - 1.2 || $a > $xr - 1.0} continue
+                box values [i $a] [i $s1] [i $b] [i $s2]; erase metal1 }
+            foreach x $vdd { if {$x > $xr0 - 1.0} { via1 $x $yv } }
+            via1 [expr {$xr - 1.2}] $yv; via2 [expr {$xr - 1.2}] $yv
         }
     }
+    # M1 (VDD) under the right spine
+    r metal1 [expr {$xr - 1.5}] [expr {$ylo - 1.5}] [expr {$xend + 1.5}] [expr {$yhi + 1.5}]
     dict for {n x} $tx {
-        if {![dict exists $ext $n]} { die "spine: trunk $n meets no track" }
+        if {![dict exists $ext $n]} { die "spines: trunk $n meets no track" }
         lassign [dict get $ext $n] p q
         vw metal4 $x [expr {$p - 0.6}] [expr {$q + 0.6}] [trunkw $n]
         if {$n in $ports} { lab $n metal4 $x [expr {$q + 0.2}]; port_make $n }
     }
-    return [expr {$x - 0.4}]
+    return $xend
 }
 proc port_make {n} {
     # the label just made becomes a port, numbered in the order of the schematic's ports
@@ -527,6 +614,14 @@ proc ring_tap {x1 y1 x2 y2} {
         r viali [expr {$a-0.085}] [expr {$b-0.085}] [expr {$c+0.085}] [expr {$d+0.085}]
         r metal1 [expr {$a-0.175}] [expr {$b-0.175}] [expr {$c+0.175}] [expr {$d+0.175}]
     }
+}
+proc tap_line {x1 y1 x2 y2} {
+    # a straight n-tap line on M1 (VDD), centre line from (x1, y1) to (x2, y2)
+    r nsubdiff [expr {$x1-0.285}] [expr {$y1-0.285}] [expr {$x2+0.285}] [expr {$y2+0.285}]
+    r nsubdiffcont [expr {$x1-0.085}] [expr {$y1-0.085}] [expr {$x2+0.085}] [expr {$y2+0.085}]
+    r locali [expr {$x1-0.17}] [expr {$y1-0.17}] [expr {$x2+0.17}] [expr {$y2+0.17}]
+    r viali [expr {$x1-0.085}] [expr {$y1-0.085}] [expr {$x2+0.085}] [expr {$y2+0.085}]
+    r metal1 [expr {$x1-0.175}] [expr {$y1-0.175}] [expr {$x2+0.175}] [expr {$y2+0.175}]
 }
 proc same_size {names} {
     set w [val [lindex $names 0] w]; set l [val [lindex $names 0] l]
@@ -649,6 +744,22 @@ proc mim_array {xin y0} {
     # VDD on M3 under IN in the gap, from the ring's bottom row (whose M3 link crosses the gap) up past
     # Cf; 1.2 um wide, 1.4 um from the units' top plates (capm.11)
     r metal3 [expr {$xin - 0.6}] $Y0 [expr {$xin + 0.6}] [expr {$ycf + 2.0}]
+    # n-taps for the n-well (VDD) that the band draws under the array: a line in every column gap but
+    # IN's, one at either side, joined by a line above the array; each gap's line rises to the ring's M3
+    # links (VDD) at the bottom and top rows
+    set ya [expr {$Y0 + $py1}]; set yz [expr {$Y0 + ($NR-1)*$PY + $py2 + 1.0}]
+    set xa [expr {$X0 + $px1 - 1.2}]; set xz [expr {$X0 + ($NC-1)*$PX + $px2 + 1.2}]
+    tap_line $xa $ya $xa $yz; tap_line $xz $ya $xz $yz; tap_line $xa $yz $xz $yz
+    # and M1 (VDD) under the whole array, the tap lines in it: the fringe of the plates' edges (Cf's and
+    # Cpz's top plates, the bottom plates, the straps) ends on VDD, not on the substrate (an n-well takes
+    # only their area: Magic gives the fringe to the substrate through it)
+    r metal1 [expr {$xa - 0.175}] [expr {$ya - 0.3}] [expr {$xz + 0.175}] [expr {$yz + 0.175}]
+    for {set c 0} {$c < $NC-1} {incr c} {
+        if {$c == $cc} continue
+        set x [expr {$X0 + $c*$PX + $PX/2.0}]
+        tap_line $x $ya $x $yz
+        foreach r [list 0 [expr {$NR-1}]] { set y [expr {$Y0 + $r*$PY}]; via1 $x $y; via2 $x $y }
+    }
     return [list $ycf $Y0 $yt [expr {$xL - 0.3}] [expr {$xR + 0.3}]]
 }
 
@@ -760,6 +871,11 @@ proc pz_array {xin ybot} {
     hw metal2 [expr {$X0 + $PX + $xg - 0.2}] [expr {$X0 + ($NC-2)*$PX + $xg + 0.2}] $yt 0.4
     vw metal2 $xr [expr {$yb - 0.2}] [expr {$yt + 2.0}] 0.4; lappend stubs [list $xr [expr {$yt + 2.0}] CSAO m2]
     via1 $xhi $yhi; vw metal2 $xhi $yhi [expr {$yt + 2.0}] 0.2; lappend stubs [list $xhi [expr {$yt + 2.0}] VDD m2]
+    # the CSAO bus below the ring and its riser at the right over n-well and M1 joined to the tap ring (VDD),
+    # not over the substrate
+    r nwell [expr {$xlo - 1.0}] [expr {$yb - 1.0}] [expr {$xr + 1.0}] [expr {$yhi + 1.0}]
+    r metal1 [expr {$xlo - 0.175}] [expr {$yb - 0.8}] [expr {$xr + 0.8}] $ylo
+    r metal1 $xhi [expr {$yb - 0.8}] [expr {$xr + 0.8}] $yhi
     # gate rails (M3) to two M4 collectors right of the array
     set xcg [expr {$xr + 1.6}]; set xcf [expr {$xr + 3.2}]
     set yg1 1e9; set yf1 1e9
@@ -841,7 +957,10 @@ proc cap_block {x0 y0} {
             if {$j > 0} { r metal3 [expr {$X-0.5}] [expr {$Y + ($j-1)*$PY + $py2 - 0.1}] [expr {$X+0.5}] [expr {$Y + $j*$PY + $py1 + 0.1}] }
             incr j
         }
-        if {!$first} { r metal3 [expr {$xprev - 0.1}] [expr {$y0 + 1.5}] [expr {$X + $px1 + 0.1}] [expr {$y0 + 2.5}] }
+        if {!$first} {
+            r metal3 [expr {$xprev - 0.1}] [expr {$y0 + 1.5}] [expr {$X + $px1 + 0.1}] [expr {$y0 + 2.5}]
+            if {![info exists xv]} { set xv [expr {($xprev + $X + $px1)/2.0}] }
+        }
         lassign $tp a b c d
         set yz [expr {$Y + ($j-1)*$PY + $d}]
         vw metal4 [expr {$X + ($a+$c)/2.0}] [expr {$Y + ($b+$d)/2.0}] $yz 0.6
@@ -849,6 +968,10 @@ proc cap_block {x0 y0} {
         if {$first} { lassign $bp a b c d; lappend stubs [list [expr {$X + ($a+$c)/2.0}] [expr {$Y + ($j-1)*$PY + $d}] VDD m4] }
         set xprev [expr {$X + $px2}]; set x [expr {$X + $px2 + 1.6}]; set top [expr {max($top, $yz)}]; set first 0
     }
+    # M1 (VDD) under the block, tied to the bottom plates' M3 link between the first two columns: the
+    # fringe of the plates' edges ends on VDD, not on the substrate
+    r metal1 [expr {$x0 - 1.0}] [expr {$y0 - 1.0}] [expr {$x - 0.6}] $top
+    via1 $xv [expr {$y0 + 2.0}]; via2 $xv [expr {$y0 + 2.0}]
     return [list [expr {$x - 1.6}] $top]
 }
 
@@ -884,6 +1007,10 @@ proc band {} {
     # array's bottom (VDD) row: XM1's gate poly then has n-well, not substrate, all round it
     lassign [bbox [dict get [lindex [xm1_cell] 1] nwell]] nwl - nwr -
     r nwell [expr {$xin + $nwl - 3.0}] [expr {$ynw - 0.5}] [expr {$xin + $nwr + 3.0}] [expr {$y0m + 2.0}]
+    # and under the whole MIM array, XM1's drain and source risers at its left and the Mf/Mpz array's
+    # risers at its right: the plates of Cpz and Cf, their straps and buses and the risers then face VDD,
+    # not the substrate (VSS); the array's tap lines tie it
+    r nwell [expr {$xl1 - 1.5}] [expr {$ynw - 0.5}] [expr {max($pxr, $mxr) + 1.0}] [expr {$ymt + 1.6}]
     lab IN metal4 $xin [expr {($yt + $yx + $nwb)/2.0}]; port make 3
     # hawcs_rpz's VGF and VFL capacitors right of the arrays
     lassign [cap_block [expr {max($pxr, $mxr) + 2.0}] 0.5] cbr cbt
@@ -907,7 +1034,7 @@ set table_rpz {XP1 XP2 XP3 XMRP XLA XLB XLA2 XPO XMAL XFD XMRN XMA XMB XN1 XN2 X
 # hawcs_shaper (XCPZ is in the band): A2 and the holder's integrator, packed like the others
 set table_sh {
     XM1 XM2 XMPB XM5 XM6 XMD XMS XM4 XMH XHP1 XHP3 XHLA2 XHPO
-    XHN1 XHN3 XHNC XHNO XCC2
+    XHN1 XHN3 XHNC XHNO XCC2 XMBL XMBL2
 }
 # hawcs_shaper's quiet nets (high impedance or references: SI, VBLF, HOSB, H, A2O, and the holder's
 # integrator VH) and the switching nets of the holder's control. Quiet and switching tracks sit on either
@@ -927,38 +1054,69 @@ set rows_sh {
     {XCH XHOU XHOD XCHB XHOS XCHO XHIN XHIP XHOP XHI1 XTNA XENI XGI1 XGI2 XTI1 XTN1 XTP2 XTP1 XCT}
 }
 set quiet {xsh/SI xsh/VBLF xsh/HOSB xsh/H xsh/A2O xsh/VH}
-set switching {xsh/EN xsh/ENB xsh/G xsh/GB xsh/HN xsh/HOLD xsh/STB xsh/GC}
+# Families for the supply's ripple (architecture.md, supply rejection). The sensor returns to VDD, the
+# input device, A2 and the bias's PMOS references are VDD-referenced: these nets ride VDD (R) and must
+# see as little capacitance as possible to the nets held from VSS (G: the NMOS sinks' gates, the fold
+# nodes, the NMOS diodes, VCN, VBN), and the G nets as little to VDD. The switching nets (D) of the
+# holder's control sit at a rail between edges. The gate's comparator output GC rests at its trip point,
+# a PMOS load's drain (A2O sits on VBLF while the holder works): it rides VDD, and it is as sensitive as
+# any node of A2 (drawn as a switching net, with its trunk at the left, it had 54 fF to VSS and 60 fF to
+# ENB, and the supply bench's 100 kHz disturbance at tt was 110 e- against 80 e- as drawn here). Every
+# net in a channel has a family.
+set rides {
+    IN SHI CSAO SHO VBL VBP VCP
+    xcsa/X1 xcsa/O xcsa/VBPF
+    xrpz/VGF xrpz/VFL xrpz/DA xrpz/A xrpz/B xrpz/TAIL xrpz/REPL
+    xsh/X1 xsh/Y xsh/O xsh/A2O xsh/VH xsh/SI xsh/VBLF xsh/SS1 xsh/HT xsh/HOA xsh/HOB xsh/HA xsh/TS xsh/GT xsh/GD
+    xsh/GC xsh/BLX
+}
+set held {
+    VCN VBN
+    xcsa/F xcsa/SS xcsa/SD xcsa/ND xcsa/NDF xcsa/VCNL
+    xrpz/DB xrpz/DA2 xrpz/C
+    xsh/F xsh/ND xsh/HA2 xsh/HOC xsh/HOSB xsh/H
+}
+set switching {xsh/EN xsh/ENB xsh/G xsh/GB xsh/HN xsh/HOLD xsh/STB xsh/T}
+# R nets that carry no signal (biases, the VGF loop's slow gates): the neighbours for SHI
+set static {VBP VCP VBL xcsa/VBPF xrpz/VGF xrpz/VFL}
+proc family {n} {
+    global rides held switching
+    if {$n eq "VDD"} { return V }; if {$n eq "VSS"} { return S }
+    if {$n in $rides} { return R }; if {$n in $held} { return G }; if {$n in $switching} { return D }
+    die "net $n has no family: add it to rides, held or switching"
+}
 
 #---------------------------------------------------------------------------------------------------
 # Draw
 #---------------------------------------------------------------------------------------------------
 addpath $stdmag
-proc apart {o} {
-    # CSAO and SHI (the two plates of Cpz) either side of VDD, so that their wiring adds no more to
-    # Cpz than it must; the order o otherwise kept
-    if {"CSAO" ni $o || "SHI" ni $o || "VDD" ni $o} { return $o }
-    set o [lsearch -all -inline -not -regexp $o {^(CSAO|SHI)$}]
-    set k [lsearch $o VDD]
-    return [lreplace $o $k $k CSAO VDD SHI]
-}
-proc shielded {o inner outer} {
-    # a channel or the spine that holds quiet or switching nets: quiet nets first, then the shield
-    # inner, the other nets, the shield outer, the switching nets last (the order o kept within each)
-    global quiet switching
-    set q [lmap n $o { expr {$n in $quiet ? $n : [continue]} }]
-    set s [lmap n $o { expr {$n in $switching ? $n : [continue]} }]
-    if {![llength $q] && ![llength $s]} { return [apart $o] }
-    set r [lmap n $o { expr {$n in [concat $quiet $switching $inner $outer] ? [continue] : $n} }]
-    set sh1 [expr {$inner in $o ? $inner : {}}]; set sh2 [expr {$outer in $o ? $outer : {}}]
-    if {[llength $q] && [llength $s] && $sh1 eq "" && $sh2 eq ""} { die "no shield between [concat $q] and [concat $s]" }
-    return [concat $q $sh1 [apart $r] $sh2 $s]
-}
-proc auto_order {} {
-    # tracks in the order of their nets' leftmost stubs, quiet nets below VDD and switching nets above VSS
-    global stubs
+proc fam_order {} {
+    # the channel's tracks from the row upward: R (CSAO, the others, the quiet nets, the static ones, SHI:
+    # the follower's low-impedance output nearest the row, A2's summing node between a bias net and VDD,
+    # so that no signal net lies beside it), VDD, D, VSS, G (the others, then the quiet ones); VDD and VSS
+    # wherever they part two families. (With the quiet nets beside SHI, A2O's track lay next to it and the
+    # wiring across Csh, SHI to A2O, was 25.8 fF; with a bias net there it is 17.8 fF, 12.1 fF in the
+    # previous layout, on which the shaping was set.)
+    global stubs quiet
     set o {}
     foreach s [lsort -real -index 0 $stubs] { set n [lindex $s 2]; if {$n ni $o} { lappend o $n } }
-    return [shielded $o VDD VSS]
+    set R {}; set G {}; set D {}
+    foreach n $o { switch [family $n] { R { lappend R $n } G { lappend G $n } D { lappend D $n } } }
+    global static
+    set rq [lmap n $R { expr {$n in $quiet ? $n : [continue]} }]
+    set rs [lmap n $R { expr {$n in $static ? $n : [continue]} }]
+    set ro [lmap n $R { expr {$n ni $quiet && $n ni $static && $n ni {CSAO SHI} ? $n : [continue]} }]
+    set rr [concat [lsearch -all -inline $R CSAO] $ro $rq $rs [lsearch -all -inline $R SHI]]
+    if {"SHI" in $rr && [llength $rr] > 1 && [lindex $rr end-1] ni $static} { die "no static net beside SHI in a channel: [concat $rr]" }
+    if {[llength $rr] == 2 && "CSAO" in $rr && "SHI" in $rr} { die "CSAO and SHI alone in a channel: no net parts them" }
+    set gq [lmap n $G { expr {$n in $quiet ? $n : [continue]} }]
+    set go [lmap n $G { expr {$n ni $quiet ? $n : [continue]} }]
+    set vdd [expr {"VDD" in $o || ([llength $R] && [llength [concat $D $G]])}]
+    set vss [expr {"VSS" in $o || ([llength $G] && [llength [concat $R $D]])}]
+    # (R tracks next to the row, where their stubs rise straight to them over the floor: the mirror order,
+    # G next to the row, drew the R stubs across the G tracks and over the substrate, and gave two-thirds
+    # more of a 150 kHz ripple at SHO - VTHL in an .ac of VDD on the extracted channel)
+    return [concat $rr [expr {$vdd ? "VDD" : ""}] $D [expr {$vss ? "VSS" : ""}] $go $gq]
 }
 proc pack {names wmax} {
     # rows of names (first fit, tallest first); the kit logic cells go as one abutted piece
@@ -1005,7 +1163,7 @@ set ports {VDD VSS IN SHO VBL VBP VBN VCP VCN}
 lassign [band] y xleft xright
 set wmax [expr {$xright - $xleft}]
 puts "hawcs_core.tcl: band [format %.1f $wmax] um wide, [format %.1f $y] um high"
-set y [channel band $y [auto_order]]
+set y [channel band $y [fam_order]]
 set allrows {}; set tails {}
 foreach {pre tbl} [list xcsa $table_csa xrpz $table_rpz xsh $table_sh] {
     set rs [pack [lmap n $tbl { string cat $pre . $n }] $wmax]
@@ -1036,17 +1194,10 @@ foreach names $allrows {
     lassign [row $x0 $y $names] xr top
     set xright [expr {max($xright, $xr)}]
     puts "hawcs_core.tcl: row $k [format %.1f [expr {$xr - $x0 - $GAP}]] um wide, [format %.1f [expr {$top - $y}]] um high"
-    set y [channel row$k [expr {$top + 0.8}] [auto_order]]
+    set y [channel row$k [expr {$top + 0.8}] [fam_order]]
     incr k
 }
-# spine: every net that leaves its channel, and every port; quiet trunks next to the rows, then VSS, the
-# others (CSAO, VDD, SHI together), the switching trunks last
-set count [dict create]
-foreach c $chans { dict for {n -} [lindex $c 3] { dict incr count $n } }
-set trunks {}
-foreach n $ports { if {[dict exists $count $n]} { lappend trunks $n } }
-foreach n [lsort [dict keys $count]] { if {[dict get $count $n] > 1 && $n ni $trunks} { lappend trunks $n } }
-set xend [spine [expr {$xright + 2.0}] [shielded $trunks VSS {}] $ports]
+set xend [spines [expr {$xleft - 2.0}] [expr {$xright + 2.0}] $ports]
 
 # every device of the schematic is drawn
 set missing {}

@@ -1,19 +1,4 @@
-// HAWCS channel logic: HIT synchroniser, 8-bit saturating counter and the trim-search FSM.
-//
-// Counting: HIT passes two flip-flops; each rising edge of the synchronised HIT counts while EN is high
-// and BUSY is low. COUNT saturates at 255. COUNT is cleared by RST_N, at the end of a trim search, and on
-// each rising edge of EN (a new exposure), which leaves TRIM as it is, so a loaded code survives.
-//
-// Trim search (TRIM_START rising edge): BUSY goes high and COUNT stops counting. The code starts at 0;
-// for bit 4 down to 0 the bit is set, then 8 test periods run. A test period puts the test plate at VCAL
-// (TP high: -Q, never counted), waits WAIT_CYC clocks for the shaper to settle, returns the plate to VDD
-// (TP low: +Q) and counts rising HIT edges for WIN_CYC clocks. The bit stays set if at least 4 of the 8
-// periods counted (the threshold is still below the test charge), otherwise it is cleared. Higher code,
-// higher threshold. The search ends with the plate at VDD, clears COUNT, and drops BUSY END_CYC clocks
-// later, so the tail of the last test pulse is never counted. At 5 MHz: 15 us, 5 us and 10 us.
-//
-// TRIM_LOAD (while not busy) loads TRIM_IN, the tester's stored code. RST_N is asynchronous and sets
-// TRIM to the mid code 16.
+// HAWCS channel logic: the counter and the trim-search state machine (architecture.md, "Logic").
 `timescale 1ns/1ps
 module hawcs_logic #(
     parameter int WAIT_CYC = 75,   // 15 us at 5 MHz: 10 shaping time constants at the slow corner
@@ -32,7 +17,7 @@ module hawcs_logic #(
     output logic [4:0] trim,
     output logic       busy
 );
-    // HIT synchroniser and edge detector
+    // HIT passes two flip-flops; a rising edge of the synchronised HIT is one count
     logic hit_s1, hit_s2, hit_s3;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {hit_s1, hit_s2, hit_s3} <= 3'b000;
@@ -47,6 +32,11 @@ module hawcs_logic #(
     wire en_rise    = en & ~en_d;
     wire start_rise = trim_start & ~start_d;
 
+    // The search (TRIM_START's rising edge): BUSY high, the code from 0; for bit 4 down to 0 the bit is set,
+    // then 8 test periods (plate to VCAL, -Q, not counted; WAIT_CYC clocks; plate to VDD, +Q; WIN_CYC
+    // clocks of counting). The bit stays if at least 4 of 8 counted: the threshold is still below the test
+    // charge (higher code, higher threshold). RST_N sets TRIM to the mid code 16; TRIM_LOAD (not busy)
+    // loads TRIM_IN, the tester's stored code.
     typedef enum logic [2:0] {IDLE, SETBIT, NEG, WAIT, WIN, DECIDE, FINISH} state_t;
     state_t     state;
     logic [6:0] timer;     // longest delay: WAIT_CYC - 1 = 74
@@ -133,7 +123,8 @@ module hawcs_logic #(
         end
     end
 
-    // the counter: saturating, counts only with EN high and BUSY low
+    // the counter: saturating at 255, counts only with EN high and BUSY low; cleared by RST_N, at the
+    // search's end, and on each rising edge of EN (a new exposure), which leaves TRIM as it is
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)                          count <= '0;
         else if (search_done_clear || en_rise) count <= '0;

@@ -7,7 +7,7 @@ E {}
 T {hawcs_csa: charge-sensitive amplifier. PMOS input (source and well on VDD) with a PMOS cascode on a
 VDD-referenced gate, NMOS fold with a degenerated, filtered sink, single long PMOS load, lvt source follower
 inside the Cf loop (review R2). IN is the input gate alone; FB is Cf's input plate. The level above joins
-them; the loop-gain bench inserts its probe between them. Sizes: see docs/design-notes.md (noise, headroom).} -40 -230 0 0 0.3 0.3 {}
+them; the loop-gain bench inserts its probe between them. Sizes: see doc/design-notes.md (noise, headroom).} -40 -230 0 0 0.3 0.3 {}
 C {iopin.sym} -40 -215 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -40 -190 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -40 -165 0 0 {name=p3 lab=IN}

@@ -152,19 +152,22 @@ C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='1944*tau' model
 C {lab_pin.sym} 620 850 0 0 {name=l_RSH_P lab=A2O}
 C {lab_pin.sym} 620 910 0 0 {name=l_RSH_M lab=SHI}
 C {lab_pin.sym} 600 880 0 0 {name=l_RSH_B lab=VDD}
-T {Rsh 2.8 MOhm (995 Ohm per um at W=0.35):
-Rsh*Csh = 0.72 us; body on the VDD n-well
-shield} 680 840 0 0 0.16 0.16 {}
+T {Rsh 1.99 MOhm (1.02 kOhm per um at W=0.35),
+Rsh*Csh = 0.51 us; with the drawn core's
+wiring (SHI 0.48 pF, A2O and the resistors'
+own capacitance to their n-well) the extracted
+core peaks at 1.07 us at tt, 1.19 at ss_cold
+(bench pulse); body on the VDD n-well shield} 680 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='972*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 850 0 0 {name=l_R2_P lab=A2O}
 C {lab_pin.sym} 1040 910 0 0 {name=l_R2_M lab=SHO}
 C {lab_pin.sym} 1020 880 0 0 {name=l_R2_B lab=VDD}
-T {R2 1.4 MOhm} 1100 840 0 0 0.16 0.16 {}
+T {R2 1.0 MOhm, half of Rsh} 1100 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 880 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 850 0 0 {name=l_C2_c0 lab=SHO}
 C {lab_pin.sym} 1460 910 0 0 {name=l_C2_c1 lab=VDD}
-T {C2 0.5 pF to VDD: R2*C2 = 0.72 us; SHO rides
-VDD} 1520 840 0 0 0.16 0.16 {}
+T {C2 0.5 pF to VDD: R2*C2 = 0.5 us, as Rsh*Csh;
+SHO rides VDD} 1520 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1140 0 0 {name=MH L=4 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -575,3 +578,32 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 4520 0 0 {name=CHB model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 620 4490 0 0 {name=l_CHB_c0 lab=HOSB}
 C {lab_pin.sym} 620 4550 0 0 {name=l_CHB_c1 lab=VSS}
 T {0.2 pF: absorbs HOS's drain steps} 680 4480 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 4520 0 0 {name=MBL L=20 W=0.7 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 4490 0 1 {name=l_MBL_S lab=VDD}
+C {lab_pin.sym} 1480 4550 0 1 {name=l_MBL_D lab=BLX}
+C {lab_pin.sym} 1440 4520 0 0 {name=l_MBL_G lab=VBP}
+C {lab_pin.sym} 1480 4520 0 1 {name=l_MBL_B lab=VDD}
+T {fixed share of Rsh's DC current: a long VBP copy
+(MBL and MBL2 in series, L = 25 in all; a single
+device's current is flat or rises below W = 0.7),
+about 30 nA at ss_cold and 36 at ff_hot, so that
+the holder's current stays within 0 to 250 nA at
+every corner (review R6: 272 nA at ff_hot without
+it: 236 nA now) and leaves it 10 nA at ss_cold
+with no leakage (bench op).
+Gate on VBP, which rides VDD through its 2.5 pF to
+VDD, as MH's VH does through CH} 1520 4480 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 4780 0 0 {name=MBL2 L=5 W=0.7 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 4750 0 1 {name=l_MBL2_S lab=BLX}
+C {lab_pin.sym} 1480 4810 0 1 {name=l_MBL2_D lab=SHI}
+C {lab_pin.sym} 1440 4780 0 0 {name=l_MBL2_G lab=VBP}
+C {lab_pin.sym} 1480 4780 0 1 {name=l_MBL2_B lab=VDD}
+T {MBL's lower half} 1520 4740 0 0 0.16 0.16 {}

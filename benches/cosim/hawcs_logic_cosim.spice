@@ -2,7 +2,7 @@
 * (adapter benches/cosim/hawcs_logic_cosim.sv, compiled by make logic to build/logic/hawcs_logic_cosim.vvp).
 * Inputs reach it through adc_bridges with one threshold at mid-supply (vdd/2) and no unknown band: with
 * two thresholds, a slow edge passed through the bridge's unknown state, the RTL saw X, a clock edge through
-* X made two rising edges, and the HIT synchroniser could hold X and lose a count (docs/design-notes.md).
+* X made two rising edges, and the HIT synchroniser could hold X and lose a count (doc/design-notes.md).
 * Every output leaves through a dac_bridge with 1 ns edges, at the corner's supply (the deck's vdd
 * parameter), into a kit buffer, so analog nets are driven by kit cells only.
 * d_cosim maps the first node of each list to the vector's top bit.

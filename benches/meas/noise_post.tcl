@@ -6,6 +6,7 @@
 # core, or by their nets and size in the extracted one (cells.spice of the run). Fails when rn or either
 # reset device is missing from the summary. An estimate from .noise: devices are silent in transient.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+set core [expr {[llength $argv] ? [lindex $argv 0] : "xafe.xcore"}]
 post_main {
     set p [meas::read_wrdata [run_file noise_pulse.txt] 1]
     set qd [meas::read_wrdata [run_file noise_q.txt] 1]
@@ -16,7 +17,7 @@ post_main {
     set srn [meas::summary_value $sum onoise_total_r.xsen.rn]
     set reset [meas::reset_devices [run_file cells.spice]]
     set sres 0.0
-    foreach d $reset { set sres [expr {$sres + pow([meas::summary_value $sum "onoise_total.m.xafe.xcore.$d"], 2)}] }
+    foreach d $reset { set sres [expr {$sres + pow([meas::summary_value $sum "onoise_total.m.$core.$d"], 2)}] }
     set k [expr {$sres/pow($srn, 2)}]
     set top [expr {$k < 1.0 ? 1.0 - $k : 0.0}]
     set f [dict get $n x]; set vt [dict get $n y1]; set vr [dict get $n y2]

@@ -156,3 +156,107 @@ simulations (ngspice 45, sky130A combined models) unless marked otherwise.
 - **ngspice**: `onoise_total` is already an rms voltage; vectors made by `meas` live in the plot that was
   current; `$&name` in a `foreach` body is substituted when the loop is read; `{$var}` joins a variable
   to text in a file name.
+
+## Repairs after the review of the first cut (R11 to R19)
+Figures are from `signoff sim` runs of the named bench at the named corner, 2026-12-23/24, schematic
+unless marked extracted (the drawn core through `make extract`).
+
+- **Silent strip noise (R11).** The strip's noise resistor had `temper` in its value, so ngspice built a
+  B-source, which makes no noise in .noise. Fix: a true resistor of 2kT0/(q IL) with tc1 = 1/300.15 K,
+  so that 4kT/R = 2qIL at every temperature (benches/lib/sensor.spice). The kit's model gives Mf and its
+  floor copy 0.64 to 0.95 of 2qIL (the Vsd of the reset moves it); bench noise reads that share from the
+  .noise summary and adds the shortfall at IN (rn's own output density times 1 - share), and fails when
+  rn or a reset device is missing from the summary. ENC at tt went from 163.2 to 174.0 e- on the
+  first-cut circuit (noise, tt) before the repairs below.
+- **Pole-zero floor copy (R12).** One W = 100 um device stood for 100 W = 1 um floor units: narrow-width
+  effects gave it 37 to 65% of its share. Fix: 100 repeated units. The conductance ratio (op.pz_ratio)
+  is 99.6 / 98.2 / 100.4 at tt / ss_cold / ff_hot.
+- **Supply bench (R13).** The figure was read from 5 us after the ripple's start, and the strip's return
+  (10 kOhm, 10 nF) relaxed within each half period. Fix: the figure from the first edge, the return
+  filtered by 1 MOhm and 10 nF (10 ms, a board requirement), and a chip-alone figure beside it.
+- **Supply path below 1 MHz (R14).** An .ac of VDD showed the charge amplifier's input moving 1.4 mV per
+  volt off VDD at 100 kHz: the fold node F is held from VSS, so the input's cascode M2 (L = 0.5) saw the
+  whole ripple on its drain and passed 1/(gm ro), 30 mV/V, to X1, the input's drain. Fix: L = 2 input
+  cascodes in the CSA and in A2, their gate line VCP 0.2 V lower (bias), and a cascoded bias core (the
+  reference moved 5%/V; now 0.15%/V). The 100 kHz disturbance on the schematic went from 339 to 58 e-
+  (supply, tt).
+- **Headroom (R15).** The CSA's fold sink had 2 to 9 mV of Vds - max(Vdsat, Vgs - Vth); A2's sink 35 mV;
+  the holder PMOS sat in triode (W = 0.6, L = 20: -77 mV at tt, -430 mV at ff_hot). Fixes: the CSA's sink
+  8 times wider (moderate inversion) with its cascode gate 0.3 V higher (RC 460 um); A2's sink in unit
+  fingers and 7 times wider; the holder W/L = 5, saturated within SHI's 0.25 V under VDD and able to
+  carry the 450 nA of 3 nA leakage. Bench op lists 114 devices; the least margin is 109 to 115 mV.
+- **Computed figures (R16).** The holder's current is read from its device; every charge is the integral
+  of the deck's own source (one procedure, meas::pulse_gain, for every bench); the linearity pulses now
+  carry their whole charge; the logic view's bridges drive the corner's supply.
+- **Threshold climbing with rate (R17).** The holder integrator's tail was switched off at each pulse and
+  its L = 20 mirrors, at tens of pA, took tens of microseconds to recover: a net 75 pA out of VH, and
+  the threshold rose by 25 mV over 64 pulses after the holder was widened. Fix: the integrator stays
+  biased and its input is switched between A2O and a copy of VBL, with a 4 to 7 us hold-off after each
+  pulse. Then, in turn: the gate comparator (26 nA) let the integrator see 30 mV of each pulse's leading
+  edge (fix: 0.25 uA tail and an RC of 0.6 us at the integrator's input); the input switch's charge
+  shared into VBL moved VTHL by 2 mV for 20 us (fix: the holder's own filtered copy VBLF); the hold-off's
+  sink on VBN kicked VBN by 1 mV at each pulse (fix: a local diode, no switching device on the shared
+  bias lines); the gate comparator and integrator loaded SHO by about 0.1 pF and cut the gain by 10%
+  (fix: both read A2O, SHO's low-impedance source). The function bench's train gives 37 e- at tt
+  (function, tt, before the last repairs of the supply coupling).
+- **Runts (R18).** The discriminator's only positive feedback went through HIT and the hysteresis
+  switches: held within a few uV of the trip, HIT settled at 0.1 to 0.6 V. Fix: a latching second stage
+  (cross-coupled loads 1.5 times the diodes); bench disc: runt fraction 0.014 / 0.016 / 0.009 (limit
+  0.1). The trim bench now fails on a runt.
+- **Plate swing (R19).** Read from the plate's levels 200 ns before each edge of TP (meas::settled_levels).
+
+## Other failures met in this round
+- **Holder offset from narrow mirrors.** The integrator's output mirrors copied a W = 2 diode with
+  W = 0.42 devices: about 2 times, not 0.21, and unequal on the two sides; SHO sat 4 to 10 mV under VBL.
+  Fix: 1:1 unit mirrors and a 6:7 input pair that cancels the output stage's Vds mismatch: within 1.7 mV.
+- **A2's density.** Its sink ratio 2.27:1 was drawn as one 2.27 um finger against a 1 um one; in unit
+  fingers the same ratio put SHI 13 mV above IN. Fix: 63 and 24 unit fingers, SHI - IN within 0.9 mV.
+- **A second operating point.** Without ngspice's hsa compatibility (which signoff sets), an op at
+  ss_cold settled with the holder off and SHO 0.2 V under VBL; scratch runs now use signoff's start-up
+  lines. A dummy switch (drain and source on SHO) stopped gmin stepping at ff_hot and was removed.
+- **Input width on the true noise.** With the strip's and the reset's shot noise counted, the width sweep
+  fell towards its low end: W = 121.6 um (19 fingers), ENC within 0.2% of the sweep's lowest.
+- **The drawn core is slower.** Extracted, the 1 us shaper peaked at 1.30 / 1.46 / 1.14 us: SHI carries
+  0.48 pF of wiring, CSAO 0.59 pF, and the long resistors their own capacitance to their n-well. Fix:
+  Rsh and R2 shortened to 1944 and 972 um (1.07 / 1.19 / 0.95 us extracted); the leaf-schematic front end
+  of benches op and noise_opt carries the extraction's largest loads, on which the noise optimum in tau
+  lies at 1.2 of the design value, where the slow corner would peak near 1.4 us.
+- **Names after extraction.** The extraction renumbers devices, so device probes fail on the drawn core:
+  bench op and the tau and width sweeps wire the leaf schematics (benches/lib/afe_leaves.spice), and
+  bench noise finds the reset devices in the extraction by their nets and size.
+- **Sign-off time.** One trim search took 10 minutes: the clock's 1 ns corners are breakpoints, after each
+  of which ngspice restarts its step at 0.1 ns and doubles it back (30 time points, 80 iterations a
+  clock period). A clock with smooth 3 ns edges (tanh of a sine, 100 Ohm) has no breakpoints, and with a
+  50 ns step ceiling and KLU the same search took 2.7 minutes and found the same code. The extraction
+  gave 558 MOS devices for the schematic's 276 (every finger and unit, 86 dummies): merged again by
+  scripts/merge_fingers.tcl (exact in the nominal; the kit's mismatch scales with the total width), the
+  pulse and noise benches agree to 0.1% and run 3.5 times faster.
+- **Holder current over its range (R6).** Shortening Rsh to 1944 um raised its DC current, (SHI - VBL)
+  over Rsh, and the holder's to 167 / 74 / 272 nA (bench op, tt / ss_cold / ff_hot): over the 250 nA
+  range at ff_hot. Fix: a fixed share from a long VBP copy into SHI (MBL and MBL2 in series, L = 25 um,
+  30 nA at ss_cold, 36 at ff_hot); the holder then carries 236 nA at ff_hot and 10 nA at ss_cold with
+  no leakage (bench op). A single device below W = 0.7 um gave no less current (at W = 0.42 um more:
+  the holder went to zero at ss_cold with no leakage, SHO 15 mV under VBL).
+- **A window on both sides of the holder (tried, withdrawn).** The trim search's 40 -Q edges of the
+  test charge are negative pulses, which the one-sided gate lets the holder integrate. A second
+  comparator that held the integrator off also below the window (A2O 8 mV under VBLF) made the
+  operating point unsolvable: at tt and 0 nA Newton, gmin and source stepping failed and the transient
+  operating point settled with the bias half off and SHO 382 mV under VBL; a DC sweep of the leakage
+  from the solved point failed at every 0.05 nA step as well, with the one-sided gate too. The trim
+  benches start from such an operating point at every sample. Withdrawn; the -Q edges stay as they are
+  (see the trim figures in the datasheet).
+- **Sign-off time, the clock.** Profiled on the search deck (schematic, tt, nominal sample): with the
+  analog clock through an adc_bridge into d_cosim, 21,300 accepted points, 150,000 Newton iterations,
+  4 minutes; a 100 us stretch with the logic idle took 11,900 iterations with the clock running and
+  2,400 with it stopped: each clock edge at the bridge cost about ten iterations of the whole circuit.
+  Raising the step ceiling to 90 ns let ngspice step over clock pulses (code 16 found for 13). A digital
+  clock into d_cosim removed the cost but Icarus cannot go back when ngspice rejects a step ("time
+  reversal", 6 to 32 times a search). Fix: the long benches (trim, function) use the logic as XSPICE
+  gates (Yosys to AND, OR, XOR, NOT and reset flip-flops, scripts/json2xspice.tcl) with the tester's
+  clock as a digital source inside that view; XSPICE's own models back up with the analog steps. The
+  same code is found (13 and 17 on the two samples tried), the search takes 70 s, the function bench at
+  tt 3.6 minutes instead of 7.4 (64 counts). The d_cosim view stays for its test.
+- **Sign-off time, the threshold trials.** Each of the 18 trials of the trim bench's bisection solved
+  its operating point from cold, with gmin stepping: 5 s of the 6 s a trial took. Fix: an operating
+  point at each code is written to a file and given to that code's trials as .nodeset lines (restored
+  by reset before each trial); the same 50% points, 37 s for both codes instead of 2 minutes.

@@ -19,9 +19,11 @@ export TMPDIR ?= /tmp
 # the drawn core's extraction (signoff extract, Magic) with its parallel fingers merged for simulation
 extract: build/extracted/hawcs_core.merged.spice
 
+# (simnet given empty: Magic's extraction of the GDS, not the project's merged netlist, which the
+# configuration names for simulation and which signoff extract would otherwise copy back)
 build/extracted/hawcs_core.merged.spice: build/layout/hawcs_core.gds build/core/hawcs_core.spice scripts/merge_fingers.tcl
-	signoff extract signoff/hawcs_core.toml hawcs_core
-	tclsh scripts/merge_fingers.tcl build/extracted/hawcs_core.spice $@
+	signoff extract signoff/hawcs_core.toml hawcs_core -D simnet=
+	tclsh scripts/merge_fingers.tcl build/extracted/hawcs_core.spice build/core/hawcs_core.spice $@
 
 .PHONY: extract all netlist logic synth test channel signoff check plots layout layout-png crossings supply-sweep ledger clean
 

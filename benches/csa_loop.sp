@@ -4,7 +4,7 @@
 * Ti = i(into X)/i(into Y). Every block of the front end is present and loads its neighbour.
 .include benches/lib/sensor.spice
 * the probe breaks a loop inside the core, so this deck wires the core's leaf schematics itself (xschem
-* netlists, with the core's estimated wire loads below) in place of the drawn core
+* netlists, with the wire loads below) in place of the drawn core
 .include build/xschem/hawcs_csa.spice
 .include build/xschem/hawcs_rpz.spice
 .include build/xschem/hawcs_shaper.spice
@@ -19,11 +19,19 @@ xdisc VDD 0 SHO VTHL VBN VBP HIT hawcs_disc
 xtdac VDD 0 ITHR VBL VBN VBP T4 T3 T2 T1 T0 VTHL hawcs_tdac
 xlog  VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic
 xsen  X VDD 0 hawcs_sensor
-* the core's and the front end's estimated wire loads
+* the front end's estimated wire loads (as spice/hawcs_afe.spice), and the drawn core's extraction at
+* IN, CSAO, SHI and SHO, summed by far node as benches/lib/afe_leaves.spice gives them; the leaves'
+* inner nodes carry none (A2's O and F about 70 and 150 fF extracted)
 cw_in   X    VDD 30f
-cw_csao CSAO 0   15f
-cw_shi  SHI  VDD 10f
-cw_sho  SHO  0   10f
+cw_inc  X    VDD 38f
+cw_incs X    0   8f
+cw_csao CSAO VDD 430f
+cw_csaos CSAO 0  100f
+cw_shi  SHI  VDD 390f
+cw_shis SHI  0   25f
+cw_pz   SHI  CSAO 130f
+cw_sho  SHO  VDD 50f
+cw_shoa SHO  0   10f
 cw_vbp  VBP  VDD 40f
 cw_vbn  VBN  0   40f
 cw_vcp  VCP  VDD 20f
@@ -42,10 +50,10 @@ vhold HIT 0 0
 .control
 op
 alter vinj ac = 1
-ac dec 20 100 1g
+ac dec 100 100 1g
 alter vinj ac = 0
 alter iinj ac = 1
-ac dec 20 100 1g
+ac dec 100 100 1g
 let tv = -ac1.v(x)/ac1.v(y)
 let ti = ac2.i(vx)/ac2.i(vinj)
 let t = (tv*ti - 1)/(tv + ti + 2)

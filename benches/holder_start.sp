@@ -1,5 +1,7 @@
 * HAWCS baseline holder, start-up from zero holder current (the second review's case 1): the front end on
 * transistors; the holder's gate VH is held at VDD for the initial operating point (.ic), then released.
+* The core is the extracted one, whose holder gate is the layout's net xsh_vh (layout/hawcs_core.tcl
+* labels each net by its hierarchical name).
 * SHO starts near its top and must come back to VBL: the stuck timer re-enables the gated integrator,
 * which then slews at its limited rate. SHO - VBL goes to holder_start_post.tcl.
 .include spice/hawcs_afe.spice
@@ -12,7 +14,7 @@ xsen IN VDD 0 hawcs_sensor il={ilk}
 ithr VDD ITHR {ithr}
 rthr VDD ITHR 100meg
 vcal VCAL 0 {vdd}
-.ic v(xafe.xcore.xsh.vh)={vdd}
+.ic v(xafe.xcore.xsh_vh)={vdd}
 * HIT held at its idle state (0) while the operating point is solved, released at t = 0: Newton and its
 * gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (doc/design-notes.md)
 .ic v(hit)=0

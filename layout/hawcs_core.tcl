@@ -13,7 +13,7 @@
 #     to the right of the band, the VGF and VFL capacitors of hawcs_rpz in columns.
 #   above it, rows of devices no wider than the band, packed from the blocks' tables below (which list
 #   every device of the schematic by its instance name), each with a routing channel of M3 tracks above it;
-#   at the top, three rows of the shaper's quiet nets (filter, holder inputs, hold-off) in a fixed order,
+#   at the top, four rows of the shaper's quiet nets (filter, holder inputs, holder output, hold-off) in a fixed order,
 #   each ending at the right spine. Every device hangs from its row's top.
 #   spines: one vertical M4 trunk for each net that leaves a channel, at the right for the nets that ride
 #   VDD (then VDD, then the switching nets), at the left for the nets held from VSS (then VSS); ports are
@@ -221,6 +221,7 @@ snap internal
 #---------------------------------------------------------------------------------------------------
 set GAP 1.6          ;# between devices in a row (over nwell-to-nwell and tap-to-well spacings)
 set RESLEG 20.0      ;# longest resistor leg: of 15, 20 and 30 um, 20 gave the smallest cell (make layout)
+set RESLEG_OF {xcsa.XRD 40.0}   ;# a longer leg where a ratio needs it (res_cell)
 set stubs {}         ;# stubs of the row being drawn
 set stublog [open [file join $outdir stubs.txt] w]
 
@@ -292,9 +293,16 @@ proc mim_draw {name ox oy} {
 proc res_cell {name} {
     # res_high_po W=0.35 as an even number of equal straight legs (the generator's nx, no snake) that
     # the script joins in series on M1, alternately at the bottom and at the top: both ends at the top
-    global RESLEG
+    # Each leg is a device of its own with its own heads, which the kit's model counts (345.8 Ohm/sq
+    # over w + 0.156 um, about 0.72 um of body at W = 0.35, and 0.247 um of end): nx legs add nx - 1
+    # heads and ends to the schematic's one device. A ratio of two resistors holds when both gain the
+    # same share: the CSA's degenerated sink mirror, 515.6 um (XRD) against 39.66 um (XRS), as 26 and 2
+    # legs gained 4.8% and 2.4%, which moved its current 2.2%, IN 1.2 mV under SHI, and the pole-zero
+    # ratio 4% at ff_hot (doc/design-notes.md). XRD is drawn in 14 legs of 36.8 um: 2.4%, as XRS.
+    global RESLEG RESLEG_OF
     set L [val $name l]
-    set nx [expr {2 * int(ceil($L / (2.0 * $RESLEG)))}]
+    set lmax [expr {[dict exists $RESLEG_OF $name] ? [dict get $RESLEG_OF $name] : $RESLEG}]
+    set nx [expr {2 * int(ceil($L / (2.0 * $lmax)))}]
     set leg [expr {round($L / $nx / 0.005) * 0.005}]
     lassign [gen sky130_fd_pr__res_high_po_0p35 l [fmt $leg] nx $nx guard 0] def g
     set ends {}
@@ -513,9 +521,15 @@ proc spines {xl xr ports} {
     foreach n [lsort [dict keys $count]] { if {[dict get $count $n] > 1 && $n ni $trunks} { lappend trunks $n } }
     set R {}; set G {}; set D {}
     foreach n $trunks { switch [family $n] { R { lappend R $n } G { lappend G $n } D { lappend D $n } } }
-    # CSAO nearest the rows, SHI next to VDD (the plates of Cpz apart); quiet G trunks beside VSS
+    # CSAO nearest the rows, SHI next to VDD (the plates of Cpz apart); quiet G trunks beside VSS. Of the
+    # others, the nets that carry the pulse first and the holder's nA nodes last, the static ones between
+    # (in name order A2's O lay beside the holder's HOB: 10 fF)
+    global swing static
     set rq [lmap n $R { expr {$n in $quiet ? $n : [continue]} }]
     set ro [lmap n $R { expr {$n ni $quiet && $n ni {CSAO SHI} ? $n : [continue]} }]
+    set ro [concat [lmap n $ro { expr {$n in $swing ? $n : [continue]} }] \
+                   [lmap n $ro { expr {$n in $static ? $n : [continue]} }] \
+                   [lmap n $ro { expr {$n ni $swing && $n ni $static ? $n : [continue]} }]]
     set rorder [concat [lsearch -all -inline $R CSAO] $ro $rq [lsearch -all -inline $R SHI] VDD]
     set gq [lmap n $G { expr {$n in $quiet ? $n : [continue]} }]
     set go [lmap n $G { expr {$n ni $quiet ? $n : [continue]} }]
@@ -1031,29 +1045,31 @@ proc band {} {
 set table_csa {XCF2 XMS XMD XM4 XM2 XMPB XM5 XM7 XM8 XCDP XCDC XCB8 XCC XRF XRD XRC XRS XRB8}
 # hawcs_rpz (MF, MFF, MPZ, MPZF and the VGF and VFL capacitors XCG, XCFL are in the band)
 set table_rpz {XP1 XP2 XP3 XMRP XLA XLB XLA2 XPO XMAL XFD XMRN XMA XMB XN1 XN2 XN3 XNT XNC XNO XNFL}
-# hawcs_shaper (XCPZ is in the band): A2 and the holder's integrator, packed like the others
-set table_sh {
-    XM1 XM2 XMPB XM5 XM6 XMD XMS XM4 XMH XHP1 XHP3 XHLA2 XHPO
-    XHN1 XHN3 XHNC XHNO XCC2 XMBL XMBL2
-}
+# hawcs_shaper (XCPZ is in the band): A2, packed like the others
+set table_sh {XM1 XM2 XMPB XM5 XM6 XMD XMS XM4 XCC2}
 # hawcs_shaper's quiet nets (high impedance or references: SI, VBLF, HOSB, H, A2O, and the holder's
 # integrator VH) and the switching nets of the holder's control. Quiet and switching tracks sit on either
 # side of VDD and VSS in every channel, and their trunks on either side of the spine (shielded, below).
-# The quiet nets' devices are drawn in three rows of their own at the top, left to right as listed, each
+# The quiet nets' devices are drawn in four rows of their own at the top, left to right as listed, each
 # row ending at the spine, so that SI, VBLF, H and HOSB stay in one channel and A2O in two neighbouring ones:
 #   filter: C2, R2, Rsh, Csh and A2's follower (A2O, SHO);
 #   holder inputs: the holder pair's loads and tail, VBL's filter, the holder pair about the VBLF/SI switch,
 #   SI's filter, the A2O switch, the gate's comparator (SI, VBLF, A2O);
+#   holder output: the bleed, the holder, the integrator's output stage and its tail's bias (VH, HOA, HOB,
+#   HOC, HA, HA2). These nodes carry nA: packed with A2 they shared its channel, where A2's output node O
+#   lay beside HA for the row's length (31 fF) and beside HOB in the spine, and each pulse kicked the
+#   holder (a 4% dip after the pulse at ff_hot, extracted; doc/design-notes.md);
 #   hold-off: the integrator's capacitor, HOSB's source and capacitor, H's sink, capacitor, pull-up and
 #   inverter, then the kit cells and the timer (H, HOSB; the switching nets stay at the row's spine end).
 # Each row's devices hang from its top, where their terminals are: a small switch in a tall row has stubs
 # as short as its neighbours' (bottom-aligned, XSWV's and XSWS's gate stubs ran 20 um beside VBLF and A2O).
 set rows_sh {
     {XC2 XR2 XRSH XCSH XM8 XM7}
-    {XHLB XHLA XHNT XRVF XCVF XHMB XSWV XHMA XCSI XRSI XSWS XGM1 XGM2 XGNT XGL2 XGL1}
+    {XHLB XHLA XHNT XRVF XCVF XHMB XSWV XSWA XHMA XCSI XRSI XSWS XGM1 XGM2 XGNT XGL2 XGL1}
+    {XMBL XMBL2 XMH XHPO XHNO XHNC XHLA2 XHN3 XHP3 XHN1 XHP1}
     {XCH XHOU XHOD XCHB XHOS XCHO XHIN XHIP XHOP XHI1 XTNA XENI XGI1 XGI2 XTI1 XTN1 XTP2 XTP1 XCT}
 }
-set quiet {xsh/SI xsh/VBLF xsh/HOSB xsh/H xsh/A2O xsh/VH}
+set quiet {xsh/SI xsh/SG xsh/VBLF xsh/HOSB xsh/H xsh/A2O xsh/VH}
 # Families for the supply's ripple (architecture.md, supply rejection). The sensor returns to VDD, the
 # input device, A2 and the bias's PMOS references are VDD-referenced: these nets ride VDD (R) and must
 # see as little capacitance as possible to the nets held from VSS (G: the NMOS sinks' gates, the fold
@@ -1067,7 +1083,7 @@ set rides {
     IN SHI CSAO SHO VBL VBP VCP
     xcsa/X1 xcsa/O xcsa/VBPF
     xrpz/VGF xrpz/VFL xrpz/DA xrpz/A xrpz/B xrpz/TAIL xrpz/REPL
-    xsh/X1 xsh/Y xsh/O xsh/A2O xsh/VH xsh/SI xsh/VBLF xsh/SS1 xsh/HT xsh/HOA xsh/HOB xsh/HA xsh/TS xsh/GT xsh/GD
+    xsh/X1 xsh/Y xsh/O xsh/A2O xsh/VH xsh/SI xsh/SG xsh/VBLF xsh/SS1 xsh/HT xsh/HOA xsh/HOB xsh/HA xsh/TS xsh/GT xsh/GD
     xsh/GC xsh/BLX
 }
 set held {
@@ -1079,6 +1095,8 @@ set held {
 set switching {xsh/EN xsh/ENB xsh/G xsh/GB xsh/HN xsh/HOLD xsh/STB xsh/T}
 # R nets that carry no signal (biases, the VGF loop's slow gates): the neighbours for SHI
 set static {VBP VCP VBL xcsa/VBPF xrpz/VGF xrpz/VFL}
+# R nets that carry the pulse at large swing (the amplifiers' internal nodes): kept from the holder's nA nets
+set swing {xcsa/X1 xcsa/O xsh/X1 xsh/Y xsh/O}
 proc family {n} {
     global rides held switching
     if {$n eq "VDD"} { return V }; if {$n eq "VSS"} { return S }

@@ -131,6 +131,8 @@ lassign [meas::phase_margin $ff $mg $ph] fcx pm
 near "crossover" $fcx $fc 2e-3
 near "phase margin, wrapped phase" $pm $pm_want 1e-3
 fails "phase margin needs a crossing" { meas::phase_margin $ff [lmap v $mg {expr {$v + 200}}] $ph }
+lassign [meas::phase_margin {1e3 1e4 1e5 1e6} {60.0 40.0 20.0 -20.0} {-10.0 170.0 -100.0 -120.0}] fcx pm
+near "phase margin past a half turn under the crossing" $pm 70.0 1e-9
 
 # --- bits_value: MSB first
 check "bits 101 = 5" [expr {[meas::bits_value {1.8 0.01 1.79} 1.8] == 5}]

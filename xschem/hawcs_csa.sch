@@ -139,12 +139,14 @@ T {load, half a bias unit (0.25 uA); no cascode
 so O can rise to VDD-0.15 V at ff_hot (the lvt
 input puts IN there); 160 MOhm still gives 80
 dB} 1520 580 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 880 0 0 {name=CC model=cap_mim_m3_1 W=6.98 L=6.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 880 0 0 {name=CC model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 850 0 0 {name=l_CC_c0 lab=O}
 C {lab_pin.sym} 200 910 0 0 {name=l_CC_c1 lab=VDD}
-T {Cc 100 fF to VDD: dominant pole at O; 30 and 50 fF
-oscillated at the ff_hot power-up (design notes);
-to VDD so that O follows the supply} 260 840 0 0 0.16 0.16 {}
+T {Cc 0.15 pF to VDD: dominant pole at O; with the
+drawn core's 0.68 pF on CSAO, 0.1 pF kept 62 deg and
+this 67 (csa_loop); 30 and 50 fF oscillated at the
+ff_hot power-up (design notes); to VDD so that O
+follows the supply} 260 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 880 0 0 {name=M7 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

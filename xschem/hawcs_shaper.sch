@@ -112,11 +112,13 @@ C {lab_pin.sym} 1440 360 0 0 {name=l_M6_G lab=VCP}
 C {lab_pin.sym} 1480 360 0 1 {name=l_M6_B lab=VDD}
 T {load cascode (O stays low here: A2O rests at
 VBL)} 1520 320 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 620 0 0 {name=CC2 model=cap_mim_m3_1 W=9.9 L=9.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 620 0 0 {name=CC2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 590 0 0 {name=l_CC2_c0 lab=O}
 C {lab_pin.sym} 200 650 0 0 {name=l_CC2_c1 lab=VDD}
-T {0.2 pF to VDD: A2 loop phase margin above 80
-degrees} 260 580 0 0 0.16 0.16 {}
+T {0.1 pF to VDD, A2's dominant pole: 0.2 pF
+left A2 too slow for the drawn core's 0.57 pF
+on SHI (a 5% dip 1.5 us after the peak at
+ff_hot, extracted); shaper_loop 72 to 76 deg} 260 580 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 620 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -148,21 +150,21 @@ C {lab_pin.sym} 200 850 0 0 {name=l_CSH_c0 lab=SHI}
 C {lab_pin.sym} 200 910 0 0 {name=l_CSH_c1 lab=A2O}
 T {Csh 0.256 pF: gain N*Q/Csh, 23 uV per electron
 at SHO} 260 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='1944*tau' model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='2430*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 850 0 0 {name=l_RSH_P lab=A2O}
 C {lab_pin.sym} 620 910 0 0 {name=l_RSH_M lab=SHI}
 C {lab_pin.sym} 600 880 0 0 {name=l_RSH_B lab=VDD}
-T {Rsh 1.99 MOhm (1.02 kOhm per um at W=0.35),
-Rsh*Csh = 0.51 us; with the drawn core's
-wiring (SHI 0.48 pF, A2O and the resistors'
-own capacitance to their n-well) the extracted
-core peaks at 1.07 us at tt, 1.19 at ss_cold
-(bench pulse); body on the VDD n-well shield} 680 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='972*tau' model=res_high_po spiceprefix=X mult=1}
+T {Rsh 2430 um (about 2.4 MOhm at W=0.35): tau
+1.25 times the first cut's, at the noise optimum
+of bench noise_opt once A2 got faster (ENC within
+1% of the sweep's lowest); the drawn core peaks
+at 1.04 us at tt, 1.16 at ss_cold, 0.92 at ff_hot
+(bench pulse, extracted); body on the VDD n-well shield} 680 840 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='1215*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 850 0 0 {name=l_R2_P lab=A2O}
 C {lab_pin.sym} 1040 910 0 0 {name=l_R2_M lab=SHO}
 C {lab_pin.sym} 1020 880 0 0 {name=l_R2_B lab=VDD}
-T {R2 1.0 MOhm, half of Rsh} 1100 840 0 0 0.16 0.16 {}
+T {R2 1215 um, half of Rsh} 1100 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 880 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 850 0 0 {name=l_C2_c0 lab=SHO}
 C {lab_pin.sym} 1460 910 0 0 {name=l_C2_c1 lab=VDD}
@@ -255,10 +257,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1630 0 1 {name=l_HMA_D lab=HOA}
 C {lab_pin.sym} 220 1690 0 1 {name=l_HMA_S lab=HT}
-C {lab_pin.sym} 180 1660 0 0 {name=l_HMA_G lab=SI}
+C {lab_pin.sym} 180 1660 0 0 {name=l_HMA_G lab=SG}
 C {lab_pin.sym} 220 1660 0 1 {name=l_HMA_B lab=VSS}
-T {integrator pair, SHO side: its gate SI is SHO
-while EN is high, VBL while it is low; 6 unit
+T {integrator pair, SHO side: its gate SG is SI
+(SHO filtered) while EN is high, VBLF while low; 6 unit
 fingers against the VBL side's 7 cancel the
 output mirrors' Vds mismatch (SHO - VBL within
 2 mV at three corners; 8 mV with equal pairs)} 260 1620 0 0 0.16 0.16 {}
@@ -466,12 +468,28 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 640 3250 0 1 {name=l_SWV_D lab=SI}
+C {lab_pin.sym} 640 3250 0 1 {name=l_SWV_D lab=SG}
 C {lab_pin.sym} 640 3190 0 1 {name=l_SWV_S lab=VBLF}
 C {lab_pin.sym} 600 3220 0 0 {name=l_SWV_G lab=EN}
 C {lab_pin.sym} 640 3220 0 1 {name=l_SWV_B lab=VDD}
-T {SI on VBLF while EN is low: the integrator sees
-no input, and stays biased} 680 3180 0 0 0.16 0.16 {}
+T {SG, the integrator's gate, on VBLF while EN is
+low: the integrator sees no input and stays
+biased; SI keeps its 1 pF off VBLF (below)} 680 3180 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3220 0 0 {name=SWA L=0.35 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 3250 0 1 {name=l_SWA_D lab=SG}
+C {lab_pin.sym} 1480 3190 0 1 {name=l_SWA_S lab=SI}
+C {lab_pin.sym} 1440 3220 0 0 {name=l_SWA_G lab=ENB}
+C {lab_pin.sym} 1480 3220 0 1 {name=l_SWA_B lab=VDD}
+T {SG on SI while EN is high. With SI itself
+switched onto VBLF, SI's 1 pF, charged a few tens
+of mV up the pulse before the gate closed, went
+into VBLF and on to VBL at every pulse: 2.5 nA at
+100 kHz lifted VBL, and VTHL with it, by 2.5 mV,
+90 e- of threshold (review R17, function)} 1520 3180 0 0 0.16 0.16 {}
 C {sky130_stdcells/inv_1.sym} 1040 3220 0 0 {name=XENI VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1000 3220 0 0 {name=l_XENI_A lab=EN}
 C {lab_pin.sym} 1080 3220 0 1 {name=l_XENI_Y lab=ENB}
@@ -578,7 +596,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 4520 0 0 {name=CHB model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 620 4490 0 0 {name=l_CHB_c0 lab=HOSB}
 C {lab_pin.sym} 620 4550 0 0 {name=l_CHB_c1 lab=VSS}
 T {0.2 pF: absorbs HOS's drain steps} 680 4480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 4520 0 0 {name=MBL L=20 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1460 4520 0 0 {name=MBL L=12 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -588,16 +606,19 @@ C {lab_pin.sym} 1480 4550 0 1 {name=l_MBL_D lab=BLX}
 C {lab_pin.sym} 1440 4520 0 0 {name=l_MBL_G lab=VBP}
 C {lab_pin.sym} 1480 4520 0 1 {name=l_MBL_B lab=VDD}
 T {fixed share of Rsh's DC current: a long VBP copy
-(MBL and MBL2 in series, L = 25 in all; a single
-device's current is flat or rises below W = 0.7),
-about 30 nA at ss_cold and 36 at ff_hot, so that
-the holder's current stays within 0 to 250 nA at
-every corner (review R6: 272 nA at ff_hot without
-it: 236 nA now) and leaves it 10 nA at ss_cold
-with no leakage (bench op).
+(MBL above MBL2, one gate), about 25 nA at ss_cold,
+so that the holder's current stays within 0 to 250
+nA at every corner (review R6) and keeps a few nA
+at ss_cold with no leakage (bench op). MBL2, at
+SHI's side, is the device in saturation with SHI
+only 0.27 V under VDD at ff_hot: W = 3 keeps its
+overdrive low (114 mV over Vdsat there); MBL, short
+and narrow, sets the current and takes a small
+drop in triode. (With L = 5 at SHI's side and L = 20
+above: 47 mV.)
 Gate on VBP, which rides VDD through its 2.5 pF to
 VDD, as MH's VH does through CH} 1520 4480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 4780 0 0 {name=MBL2 L=5 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1460 4780 0 0 {name=MBL2 L=20 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

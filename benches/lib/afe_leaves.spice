@@ -20,19 +20,21 @@ cw_vbl  VBL  VDD 20f
 cw_vthl VTHL VSS 20f
 cw_hit  HIT  VSS 10f
 .ends hawcs_afe_sch
-* the core as spice/hawcs_core.spice wires it, with its wiring as estimated loads: the largest wiring
-* capacitances of the drawn core's extraction (signoff extract signoff/hawcs_core.toml hawcs_core, sums
-* by far node, rounded), so that pulse shape and noise here follow the drawn core
+* the core as spice/hawcs_core.spice wires it, with its wiring as estimated loads: the drawn core's
+* extraction (make extract: build/extracted/hawcs_core.merged.spice) summed by far node, rounded; the bias
+* lines and the VGF loop's nets count as VDD, CSA's X1 as VSS. The leaves' inner nodes carry none here
+* (A2's O and F about 70 and 150 fF extracted), so pulse shape and noise follow the drawn core at IN,
+* CSAO, SHI and SHO only
 .subckt hawcs_core_sch VDD VSS IN SHO VBL VBP VBN VCP VCN win=121.6 tau=1
 xcsa VDD VSS IN IN CSAO VBP VCP hawcs_csa win=win
 xrpz VDD VSS IN CSAO SHI VBN hawcs_rpz
 xsh  VDD VSS CSAO SHI SHI SHO VBL VBP VBN VCP VCN hawcs_shaper win=win tau=tau
-cw_in     IN   VDD  45f
-cw_csao   CSAO VDD  240f
-cw_csaos  CSAO VSS  140f
-cw_shi    SHI  VDD  240f
-cw_shis   SHI  VSS  60f
+cw_in     IN   VDD  38f
+cw_ins    IN   VSS  8f
+cw_csao   CSAO VDD  430f
+cw_csaos  CSAO VSS  100f
+cw_shi    SHI  VDD  390f
+cw_shis   SHI  VSS  25f
 cw_pz     SHI  CSAO 130f
 cw_sho    SHO  VDD  50f
-cw_shosh  SHO  SHI  17f
 .ends hawcs_core_sch

@@ -151,7 +151,9 @@ proc meas::phase_margin {f mag_db ph_deg} {
     set un {}; set prev {}
     foreach p $ph_deg {
         if {![string is double -strict $p]} { error "phase_margin: not a number: $p" }
-        if {$prev ne ""} { while {$p - $prev > 180} { set p [expr {$p-360}] }; while {$p - $prev < -180} { set p [expr {$p+360}] } }
+        if {$prev ne ""} {
+            while {$p - $prev > 180} { set p [expr {$p-360}] }; while {$p - $prev < -180} { set p [expr {$p+360}] }
+        }
         lappend un $p; set prev $p
     }
     # the low-frequency phase of a negative-feedback loop gain is near 0 or -360: bring it to (-180, 180]
@@ -165,6 +167,11 @@ proc meas::phase_margin {f mag_db ph_deg} {
             set r [expr {$m1/($m1-$m2)}]
             set lf [expr {log([lindex $f [expr {$i-1}]]) + $r*(log([lindex $f $i]) - log([lindex $f [expr {$i-1}]]))}]
             set ph [expr {[lindex $un [expr {$i-1}]] + $r*([lindex $un $i]-[lindex $un [expr {$i-1}]]) + $shift}]
+            # the phase at the crossing, taken in (-360, 0]: far under the crossing the CSA's loop gain
+            # has a sharp resonance (the VGF loop, near 6 kHz at ff_hot, 166 degrees between two points
+            # at 100 a decade), past which unwrapping from 100 Hz reads +244 degrees for -116
+            while {$ph > 0} { set ph [expr {$ph - 360}] }
+            while {$ph <= -360} { set ph [expr {$ph + 360}] }
             return [list [expr {exp($lf)}] [expr {180.0 + $ph}]]
         }
     }

@@ -260,3 +260,63 @@ unless marked extracted (the drawn core through `make extract`).
   its operating point from cold, with gmin stepping: 5 s of the 6 s a trial took. Fix: an operating
   point at each code is written to a file and given to that code's trials as .nodeset lines (restored
   by reset before each trial); the same 50% points, 37 s for both codes instead of 2 minutes.
+
+## The drawn core, second round (extracted)
+Figures from `signoff sim signoff/hawcs.toml BENCH` on the extracted core (make extract), 2026-12-24,
+three corners unless one is named; scratch variants of a run's deck are named as such.
+
+- **A stale extraction.** With `extracted` set, `signoff extract` writes the configured netlist back to
+  build/extracted/hawcs_core.spice ("extracted by the project"), so `make extract` copied the old
+  merged netlist onto itself and every layout edit went unseen. Fix: the configuration takes its
+  simulated netlist from a variable (simnet) that the Makefile empties for `signoff extract`, which
+  then extracts the GDS with Magic.
+- **The holder beside A2's output node.** The holder's output stage was packed with A2, so its nA nodes
+  shared A2's channel: O (A2's high-impedance node, the pulse at full swing) lay beside HA for the row's
+  length (31 fF) and beside HOB in the spine (10 fF). Fix: the holder's output stage in a row of its
+  own (layout/hawcs_core.tcl, rows_sh) and the spine's trunks ordered swing nets, static nets, then the
+  rest. O's coupling to the holder fell to under 1 fF; the undershoot row at ff_hot from 1.57% to 1.21%.
+- **Resistor legs.** Each leg of a drawn res_high_po is a device with its own heads (about 0.97 um of
+  body each, kit model), so a 26-leg resistor is 4.8% over its schematic value and a 2-leg one 2.4%:
+  the CSA's degenerated sink mirror (XRD/XRS) moved 2.2%, the input's current 2.1%, IN 1.2 mV under SHI
+  and the pole-zero conductance ratio about 4% at ff_hot (a scratch op of the pulse deck). `signoff
+  extract` holds the legs' summed length to the schematic's, so the legs cannot be shortened; XRD is
+  drawn in 14 legs of 36.8 um, which gains 2.4% as XRS does. SHI - IN -0.11 mV extracted at ff_hot;
+  undershoot 1.21% to 0.99%.
+- **Merged arrays.** scripts/merge_fingers.tcl merged the 100 Mpz units into one W = 100, nf = 100
+  device; the kit's model corrects the threshold by the device's total width (delvto's 0.008*7/w term),
+  so that device carries 5.6% less current than 100 units in weak inversion (a three-device ngspice
+  check). A slow tail of 0.5% followed every pulse at ff_hot, which the unmerged extraction did not show
+  (0.08%, scratch run). Fix: N schematic instances on the same nets become one unit with m = N and
+  mult = N. Undershoot 0.26 / 0.29 / 0.15% (pulse).
+- **A2 too slow for the drawn SHI.** With 0.57 pF of wiring on SHI and 0.15 pF on A2's O and F, A2's
+  closed loop lagged the shaping: CSAO's step and A2O rang, and SHO dipped 5% under its baseline 1.5 us
+  after the peak at ff_hot (outside the undershoot row's window, which starts 3 us after the charge).
+  The dip was not the holder (VH frozen by 10 nF in a scratch run: no change) but A2's inner nodes (their
+  ground capacitance removed in a scratch run: 1.1%). Fix: A2's compensation 0.2 to 0.1 pF; a scratch
+  0.28 pF made it 11%. The shaper loop, with the extraction's loads on IN, CSAO, SHI and SHO, keeps
+  72 to 76 degrees (shaper_loop).
+- **The noise optimum in tau.** Once A2 was faster the pulse peaked earlier and the tau sweep's lowest
+  ENC lay at its end (1.4 times the design value; ENC at the design 1.037 times it, noise_opt at tt, a
+  locked row). Rsh and R2 went to 1.25 times (2430 and 1215 um): 1.0098 (noise_opt, tt), peaking 1.04 /
+  1.16 / 0.92 us, INL 1.11 / 1.09 / 0.66% (pulse, linearity).
+- **The CSA loop with the drawn core's loads.** The loop benches carried 15 fF on CSAO; the extraction
+  gives 0.68 pF. With it the CSA kept 62 degrees at tt; Cc 0.1 to 0.15 pF gives 67 (csa_loop). At
+  ff_hot the loop gain has a sharp resonance near 6 kHz, far under the crossing (the VGF loop, 91 dB,
+  166 degrees between two points at 100 a decade), past which the phase unwrapped from 100 Hz read
+  +244 degrees for -116 and the bench printed a margin of 420 degrees, which the row passed. Fix:
+  meas::phase_margin takes the phase at the crossing in (-360, 0] (a test covers it), and the loop
+  decks sweep 100 points a decade. The resonance itself is not followed up here: no row covers the VGF
+  loop's damping.
+- **The bleed's headroom.** MBL (L = 20) above MBL2 (L = 5), one gate: at ff_hot SHI is 0.27 V under VDD
+  and MBL2 kept 47 mV over Vdsat (op, R15's row). Fix: MBL L = 12, W = 0.7 sets the current and MBL2
+  L = 20, W = 3 at SHI's side is the device in saturation: 114 mV; the holder 38 nA at ss_cold with the
+  longer Rsh, 4 nA with no leakage.
+- **The threshold climbing again (R17).** With the faster A2 and the longer tau the function bench's
+  train gave 89 / 120 / 80 e- (tt / ss_cold / ff_hot; limit 40). A scratch copy of the deck that wrote
+  the bias's nodes showed VBL, and VTHL with it, rising 2.5 mV within the first five pulses while VBN,
+  NC and the sink that sets VBL stayed within 30 uV: a current of about 2.5 nA flowed into VBL, whose
+  only DC path is the bias's 1 MOhm. Its source was the holder's input switch: SI, with its 1 pF, was
+  switched onto VBLF when the gate closed, already a few tens of mV up the pulse, and that charge went on
+  to VBL at every pulse (25 fC at 100 kHz). Fix: a switch pair that moves only the integrator's gate
+  (SG, between SI and VBLF); SI keeps its charge while the integrator holds. 36.8 / 36.2 / 34.9 e-
+  (function).

@@ -22,6 +22,12 @@ vcal VCAL 0 {vdd}
 * the discriminator is SHO's load here: its output HIT is held at its idle state (0), so that the operating
 * point need not solve the hysteresis latch, which Newton and its stepping cannot pass at ff_hot
 vhold HIT 0 0
+* a second leakage source, 0 but in the DC sweep that reaches 3 nA (below)
+ilx VDD IN dc 0
+* the bias's levels (the mean of the three corners' own solutions) as Newton's first guess, a guess, not a
+* constraint: without it the sweep below started at ss_cold from a state with the bias half on
+.nodeset v(xafe.vbn)=0.62 v(xafe.vbp)={vdd-1.13} v(xafe.vcn)=0.86 v(xafe.vcp)={vdd-0.85}
++ v(xafe.xbias.nc)=0.75 v(xafe.xbias.ng)=0.62 v(xafe.xbias.pg)={vdd-1.13}
 .control
 op
 let shi_in_mv = 1000*(v(xafe.xcore.shi) - v(in))
@@ -93,6 +99,23 @@ foreach d xtdac.xmb4[15].msky130_fd_pr__pfet_01v8
   echo "dev $d sat" >> op_devices.txt
   show m.xafe.$d : vds vdsat vgs vth gds >> op_devices.txt
 end
+* 3 nA: a second leakage source swept from 0 to 2.65 nA in steps of 0.1 nA, each point solved from the
+* last, starting at the solution above. Newton from cold at 3 nA ended elsewhere at ss_cold (the bias
+* half on, 7 uA: an equilibrium that a transient leaves within 300 us), and a sweep in 0.265 nA steps
+* lost the channel's state on the way
+save all @m.xafe.xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt[id]
+dc ilx 0 2.65n 0.1n
+let n = length(v(sho)) - 1
+let sho_vbl_3na_mv = 1000*(v(sho)[n] - v(xafe.vbl)[n])
+let holder_3na_na = 1e9*abs(@m.xafe.xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt[id][n])
+let ihold_na = 1e9*i(vhold)[n]
+let idd_ua = -1e6*i(vdd)[n]
+if abs(ihold_na) < 100 & abs(sho_vbl_3na_mv) < 30 & idd_ua > 12 & idd_ua < 45
+  echo "sho_vbl_3na_mv = $&sho_vbl_3na_mv"
+  echo "holder_3na_na = $&holder_3na_na"
+else
+  echo "op: at 3 nA not the channel's operating point: sho-vbl $&sho_vbl_3na_mv mV, idd $&idd_ua uA"
+end
 * the baseline and the reset from 0 to 3 nA of leakage; an operating point that is not the channel's own
 * prints no figures, as above
 alterparam ilk=1e-15
@@ -110,19 +133,6 @@ if abs(ihold_na) < 100 & abs(sho_vbl_0na_mv) < 30 & idd_ua > 12 & idd_ua < 45
   echo "holder_0na_na = $&holder_0na_na"
 else
   echo "op: at 0 nA not the channel's operating point: sho-vbl $&sho_vbl_0na_mv mV, idd $&idd_ua uA"
-end
-alterparam ilk=3n
-reset
-op
-let sho_vbl_3na_mv = 1000*(v(sho) - v(xafe.vbl))
-let holder_3na_na = 1e9*abs(@m.xafe.xcore.xsh.xmh.msky130_fd_pr__pfet_01v8_lvt[id])
-let ihold_na = 1e9*i(vhold)
-let idd_ua = -1e6*i(vdd)
-if abs(ihold_na) < 100 & abs(sho_vbl_3na_mv) < 30 & idd_ua > 12 & idd_ua < 45
-  echo "sho_vbl_3na_mv = $&sho_vbl_3na_mv"
-  echo "holder_3na_na = $&holder_3na_na"
-else
-  echo "op: at 3 nA not the channel's operating point: sho-vbl $&sho_vbl_3na_mv mV, idd $&idd_ua uA"
 end
 .endc
 .end

@@ -320,3 +320,11 @@ three corners unless one is named; scratch variants of a run's deck are named as
   to VBL at every pulse (25 fC at 100 kHz). Fix: a switch pair that moves only the integrator's gate
   (SG, between SI and VBLF); SI keeps its charge while the integrator holds. 36.8 / 36.2 / 34.9 e-
   (function).
+- **The operating point at 3 nA.** Since the switch pair on the integrator's gate, Newton from cold at
+  3 nA ended at ss_cold in a state with the bias half on (7 uA of supply; gmin and source stepping
+  failed), and a guess of the bias's levels (.nodeset) moved the failure between the 0.35 and the 3 nA
+  points. A transient from that state returns to the channel's within 300 us (a scratch run), so it is
+  no second operating state of the circuit. Fix in bench op: the bias's guess, and 3 nA reached by a DC
+  sweep of a second leakage source from the solved 0.35 nA point in 0.1 nA steps (0.265 nA steps lost
+  the channel's state on the way). SHO - VBL at 3 nA 0.39 / 1.93 / -1.29 mV; the bench costs 6 CPU
+  minutes for the three corners.

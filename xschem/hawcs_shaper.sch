@@ -150,21 +150,22 @@ C {lab_pin.sym} 200 850 0 0 {name=l_CSH_c0 lab=SHI}
 C {lab_pin.sym} 200 910 0 0 {name=l_CSH_c1 lab=A2O}
 T {Csh 0.256 pF: gain N*Q/Csh, 23 uV per electron
 at SHO} 260 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='2430*tau' model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='2360*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 850 0 0 {name=l_RSH_P lab=A2O}
 C {lab_pin.sym} 620 910 0 0 {name=l_RSH_M lab=SHI}
 C {lab_pin.sym} 600 880 0 0 {name=l_RSH_B lab=VDD}
-T {Rsh 2430 um (about 2.4 MOhm at W=0.35): tau
-1.25 times the first cut's, at the noise optimum
+T {Rsh 2360 um (about 2.3 MOhm at W=0.35): tau
+1.21 times the first cut's, near the noise optimum
 of bench noise_opt once A2 got faster (ENC within
-1% of the sweep's lowest); the drawn core peaks
-at 1.04 us at tt, 1.16 at ss_cold, 0.92 at ff_hot
-(bench pulse, extracted); body on the VDD n-well shield} 680 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='1215*tau' model=res_high_po spiceprefix=X mult=1}
+2% of the sweep's lowest), and the peaking time
+inside 0.7 to 1.4 us at the crossings too (ff at
+70 C with high R and C 1.41 us at 2430 um, make
+crossings); body on the VDD n-well shield} 680 840 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='1180*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 850 0 0 {name=l_R2_P lab=A2O}
 C {lab_pin.sym} 1040 910 0 0 {name=l_R2_M lab=SHO}
 C {lab_pin.sym} 1020 880 0 0 {name=l_R2_B lab=VDD}
-T {R2 1215 um, half of Rsh} 1100 840 0 0 0.16 0.16 {}
+T {R2 1180 um, half of Rsh} 1100 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 880 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 850 0 0 {name=l_C2_c0 lab=SHO}
 C {lab_pin.sym} 1460 910 0 0 {name=l_C2_c1 lab=VDD}
@@ -596,7 +597,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 4520 0 0 {name=CHB model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 620 4490 0 0 {name=l_CHB_c0 lab=HOSB}
 C {lab_pin.sym} 620 4550 0 0 {name=l_CHB_c1 lab=VSS}
 T {0.2 pF: absorbs HOS's drain steps} 680 4480 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 4520 0 0 {name=MBL L=12 W=0.7 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1460 4520 0 0 {name=MBL L=20 W=0.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -606,15 +607,17 @@ C {lab_pin.sym} 1480 4550 0 1 {name=l_MBL_D lab=BLX}
 C {lab_pin.sym} 1440 4520 0 0 {name=l_MBL_G lab=VBP}
 C {lab_pin.sym} 1480 4520 0 1 {name=l_MBL_B lab=VDD}
 T {fixed share of Rsh's DC current: a long VBP copy
-(MBL above MBL2, one gate), about 25 nA at ss_cold,
-so that the holder's current stays within 0 to 250
-nA at every corner (review R6) and keeps a few nA
-at ss_cold with no leakage (bench op). MBL2, at
+(MBL above MBL2, one gate), so that the holder's
+current stays within 0 to 250 nA at every corner
+(review R6; 205 nA at ff_hot) and above zero with
+no leakage (12 nA at ss_cold, 8 at ss with low R
+and C; with MBL L = 12 it reached zero there and
+the baseline moved 9 mV, make crossings). MBL2, at
 SHI's side, is the device in saturation with SHI
 only 0.27 V under VDD at ff_hot: W = 3 keeps its
-overdrive low (114 mV over Vdsat there); MBL, short
-and narrow, sets the current and takes a small
-drop in triode. (With L = 5 at SHI's side and L = 20
+overdrive low (107 mV over Vdsat there); MBL,
+narrow, sets the current and takes a small drop
+in triode. (With L = 5 at SHI's side and L = 20
 above: 47 mV.)
 Gate on VBP, which rides VDD through its 2.5 pF to
 VDD, as MH's VH does through CH} 1520 4480 0 0 0.16 0.16 {}

@@ -328,3 +328,9 @@ three corners unless one is named; scratch variants of a run's deck are named as
   sweep of a second leakage source from the solved 0.35 nA point in 0.1 nA steps (0.265 nA steps lost
   the channel's state on the way). SHO - VBL at 3 nA 0.39 / 1.93 / -1.29 mV; the bench costs 6 CPU
   minutes for the three corners.
+- **The crossings (make crossings, first record).** With Rsh 2430 um the ff process at 70 C with high R
+  and C peaked at 1.412 us (row 1.4) and ss at -20 C with low R and C at 0.747 us; the bleed (MBL
+  L = 12) took the holder's current to zero with no leakage at ss with low R and C, and the stretch
+  baseline row read 9.24 mV there. Fixes: Rsh and R2 to 2360 and 1180 um (1.390 and 0.736 us at those
+  crossings, pulse; the tau ratio of noise_opt 1.0127 at tt) and MBL L = 20 (holder 7.8 nA at 0 nA at
+  ss with low R and C, op; baseline shift 0.29 mV there, leakage).

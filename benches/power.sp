@@ -16,7 +16,9 @@ rthr VDD ITHR 100meg
 vcal VCALS 0 {vdd-qcal*1.602e-19/ctest}
 rcal VCALS VCAL 1k
 ccal VCAL 0 1n
-vclk CLKS 0 pulse(0 {vdd} 50n 1n 1n 99n 200n)
+* the tester's 5 MHz clock with smooth edges (10 to 90% in about 3 ns) and no breakpoints: a clock of
+* 1 ns corners made ngspice restart its step at every edge (doc/design-notes.md, sign-off time)
+bclk CLKS 0 v = {vdd/2}*(1 + tanh(25*sin(2*pi*5e6*(time - 50n))))
 rclk CLKS CLK 100
 vrst RSTS 0 pwl(0 0 1u 0 1.001u {vdd})
 rrst RSTS RST_N 100

@@ -17,7 +17,7 @@ set fh [open [file join $dir .spiceinit] w]; puts $fh "set num_threads=1\nset ng
 # ITHR at its nominal, the same in both decks (the search deck also sets VCAL for 1500 e- on Ctest)
 set ithr 220n
 # the search deck: reset, TRIM_START at 5 us, the search to its end with BUSY low (about 815 us)
-proc write_search_deck {name} {
+proc write_search_deck {name nodeset} {
     global root dir xlogic ithr
     set fh [open [file join $dir $name.sp] w]
     puts $fh "* HAWCS trim bench: the trim search"
@@ -53,6 +53,10 @@ vti0 TI0 0 0}
     # HIT held at its idle state (0) while the operating point is solved, released at t = 0 (the
     # hysteresis latch stops Newton at ff_hot; doc/design-notes.md)
     puts $fh ".ic v(xch.hit)=0"
+    # the operating point of the front end at code 16 (the code after reset) as Newton's first guess:
+    # from cold, one mismatch sample's ops ended in ngspice's transient fallback with the bias half on
+    # and VBL 0.6 V high, and the search found code 0 (doc/design-notes.md)
+    puts -nonewline $fh $nodeset
     # KLU: a third less time a search here; this deck runs no .noise. The step ceiling, 250 ns, gives
     # each 1 us pulse at least four points wherever the error control would allow longer steps
     puts $fh ".option klu"
@@ -78,18 +82,6 @@ proc run_deck {name} {
     run_plain $name
     return [dict get [meas::read_wrdata [file join $dir ${name}_bits.txt] 1] y1]
 }
-
-# 1. the search, with VCAL set for 1500 e-: the code found and the test plate's swing (review R7). Both decks
-# draw the front end's devices first, so both see the same mismatch sample.
-write_search_deck search
-set b [run_deck search]
-set code [meas::bits_value [lrange $b 8 12] $vdd]
-if {[meas::bits_value [lrange $b 13 13] $vdd] != 0} { die "BUSY still high at the end of the search" }
-# the plate's swing from its settled levels, 200 ns before each edge of TP (review R19: the maximum minus
-# the minimum read a few-ns glitch at the plate's first return, 25 mV against a settled 17 mV)
-set p [meas::read_wrdata [file join $dir search_plate.txt] 2]
-lassign [meas::settled_levels [dict get $p x] [dict get $p y1] [dict get $p y2] [expr {$vdd/2}] 200e-9] vhi vlo
-set swing [expr {1000*($vhi - $vlo)}]
 
 # 2, 3. the 50% point at the code found and at the mid code 16: the front end alone (the sample's
 # hawcs_afe, the kit's buffers holding the trim code and the test plate, the strip model). For each code
@@ -133,8 +125,6 @@ proc code_bits {fh c} {
     global vdd
     foreach k {4 3 2 1 0} { puts $fh "alter vb$k dc = [expr {(($c >> $k) & 1) * $vdd}]" }
 }
-# the operating point at the code found, every node's voltage to a file: the trials start their own from
-# these (.nodeset), which Newton closes in a few iterations where a cold start needs gmin stepping (5 s)
 # the operating point at one code, every node's voltage to a file: that code's trials start their own from
 # these (.nodeset), which Newton closes in a few iterations where a cold start needs gmin stepping (5 s)
 proc write_thr_op_deck {name code} {
@@ -186,10 +176,39 @@ proc write_thr_deck {name code tag nodeset} {
     puts $fh ".endc\n.end"
     close $fh
 }
+# the front end's operating point at code 16, first: the search starts from it (its names under xch)
+write_thr_op_deck thr_op_mid 16
+run_plain thr_op_mid
+proc search_nodeset {name} {
+    set out ""
+    foreach ln [split [read_nodeset $name] "\n"] {
+        if {![regexp {^\.nodeset v\((\S+)\)=(\S+)$} $ln -> nd val]} continue
+        # the thr decks' static code logic, test sources and VCAL (there at VDD) have no match; HIT has its .ic
+        if {[regexp {^(xlog\.|b[0-4]$|qp$|qe$|vcal$)} $nd]} continue
+        if {$nd eq "hit"} continue
+        if {[string match xafe.* $nd] || $nd eq "tp"} { set nd xch.$nd }
+        append out ".nodeset v($nd)=$val\n"
+    }
+    return $out
+}
+# 1. the search, with VCAL set for 1500 e-: the code found and the test plate's swing (review R7). Both decks
+# draw the front end's devices first, so both see the same mismatch sample.
+write_search_deck search [search_nodeset thr_op_mid]
+set b [run_deck search]
+set code [meas::bits_value [lrange $b 8 12] $vdd]
+if {[meas::bits_value [lrange $b 13 13] $vdd] != 0} { die "BUSY still high at the end of the search" }
+# the plate's swing from its settled levels, 200 ns before each edge of TP (review R19: the maximum minus
+# the minimum read a few-ns glitch at the plate's first return, 25 mV against a settled 17 mV)
+set p [meas::read_wrdata [file join $dir search_plate.txt] 2]
+lassign [meas::settled_levels [dict get $p x] [dict get $p y1] [dict get $p y2] [expr {$vdd/2}] 200e-9] vhi vlo
+set swing [expr {1000*($vhi - $vlo)}]
+
 set pts [dict create]
 foreach c [list $code 16] tag {trim mid} {
-    write_thr_op_deck thr_op_$tag $c
-    run_plain thr_op_$tag
+    if {$tag ne "mid"} {
+        write_thr_op_deck thr_op_$tag $c
+        run_plain thr_op_$tag
+    }
     write_thr_deck thr_$tag $c $tag [read_nodeset thr_op_$tag]
     set log [run_plain thr_$tag]
     set trials [regexp -all -inline -line "^trial $tag \\S+ \\S+ \\S+\$" $log]

@@ -334,3 +334,24 @@ three corners unless one is named; scratch variants of a run's deck are named as
   baseline row read 9.24 mV there. Fixes: Rsh and R2 to 2360 and 1180 um (1.390 and 0.736 us at those
   crossings, pulse; the tau ratio of noise_opt 1.0127 at tt) and MBL L = 20 (holder 7.8 nA at 0 nA at
   ss with low R and C, op; baseline shift 0.29 mV there, leakage).
+- **The power bench's count (found, not mended).** Bench power prints count = 0 at tt, where its deck
+  sends three pulses after EN. A scratch copy that wrote the logic's outputs shows HIT firing at 13,
+  23 and 33 us and COUNT stepping 1, 2, 3, then falling to 0 at 34.45 us, one clock after the third
+  HIT falls, with RST_N and EN steady. The same kit-cell netlist alone (build/synth/hawcs_logic.spice,
+  ideal 1 us HIT pulses at the same times, a scratch deck) holds 3 to the end, and the XSPICE-gate view
+  of the same synthesis counts 64 of 64 in bench function. The cause is not found in this round; the
+  power figure (44.3 uW) includes the three increments and the clear. It stays open in
+  signoff/pending (power_count) for the logic's own bench and flow.
+- **A trim sample that found code 0.** In the sign-off run of c19994f one of the 30 mismatch samples
+  (sample 27) found code 0 and the dispersion read 145.5 e- sigma: its search deck's operating point
+  failed Newton, gmin and source stepping, and ngspice's transient fallback left the bias half on with
+  VBL 0.6 V high, which its 9 ms filter held through the search. A guess of the bias's levels did not
+  help. Fix: the search starts from the front end's operating point at code 16 (the code after reset),
+  which the threshold decks solve anyway, given as .nodeset (names under the channel's instance); the
+  same sample then solves directly and finds code 18 (a scratch copy of its deck), and the search takes
+  1.5 instead of 2 minutes.
+- **The planted shaper fault went unseen.** With the faster A2 and the longer tau, R2 given Rsh's length
+  peaked at 1.386 us at ss_cold, inside the 1.4 us row, and the fault was not caught. The design is not
+  made slower for it: the planted slip is now Csh given C2's size (tests/faults/shaper_csh_size.patch).
+- **The power bench's clock.** Its pulse clock's 1 ns corners were breakpoints, as in the trim bench
+  before: 12 minutes of the sign-off. The clock is now a smooth tanh of a sine, as the trim bench's was.

@@ -5,92 +5,141 @@ SkyWater SKY130 process (sky130A, 1.8 V devices only). One channel takes the hol
 (1.3 pF, 0.35 nA of leakage) and counts each photon above a trimmed threshold: a charge-sensitive
 amplifier, a first-order CR-RC shaper with pole-zero cancellation and a baseline holder, a discriminator
 with hysteresis, a 5-bit threshold trim DAC, a beta-multiplier bias, a test-charge capacitor, and an 8-bit
-counter with a trim-search state machine. The input device and the shaping time sit at the minimum of
-the equivalent noise charge (ENC) against shaping time and input width, found with ngspice `.noise`.
-
-This is a first cut: every block is on transistors and the channel counts at all three corners in
-simulation; nothing is drawn yet (see "Status").
+counter with a trim-search state machine. The core (charge amplifier, reset and pole-zero pair, shaper)
+is drawn in Magic (332.7 x 407.4 um) and signed off extracted; the other blocks are schematics, and the logic is
+RTL with a Yosys mapping. The real-number model, the logic's own bench and its OpenROAD flow are not
+built yet (signoff/pending).
 
 ## Block diagram
 
 ```
- strip return --||-- VDD (board)
+ strip return --||-- VDD (board, 10 ms)
       |
  IN --+--[CSA: lvt PMOS in, cascode on VDD, NMOS fold, follower]--CSAO--+--[Cpz || Mpz x100]--SHI--[A2]--A2O--R2--SHO--[DISC]--HIT--+
-      |   Cf 18.5 fF MIM and Mf (reset, gate VGF) from IN to CSAO        |        Rsh || Csh, SHI to A2O     C2 to VDD   ^ VTHL       |
-      |                                                                 |        baseline holder into SHI <- SHO vs VBL     |            |
+      |   Cf (one 3x3 MIM unit) and Mf (reset, gate VGF), IN to CSAO    |        Rsh || Csh, SHI to A2O     C2 to VDD   ^ VTHL       |
+      |                                                                 |        baseline holder into SHI <- A2O vs VBL     |            |
  Ctest 9.25 fF <- two PMOS switches to VDD / VCAL <- TP                  VGF loop: Mf's Vsd from CSAO and a replica of IN   |            |
                                                                        [TDAC: VTHL = VBL + (k ITHR + Itrim) Rth, 5 bits]   |            |
  [BIAS: beta multiplier with start-up; VBP VBN VCP VCN VBL]            [LOGIC: HIT synchroniser, 8-bit counter, trim FSM] <+
                                                                         CLK RST_N EN TRIM_START TRIM_LOAD TRIM_IN -> COUNT TRIM BUSY TP
+ |<------------------- hawcs_core: drawn, layout/hawcs_core.tcl ------------------------------->|
 ```
+
+![layout of hawcs_core](doc/img/hawcs_core_layout.png)
 
 Leaf cells (xschem, `xschem/`): hawcs_csa, hawcs_rpz (reset, pole-zero pair, VGF loop), hawcs_shaper
 (A2, CR-RC, baseline holder), hawcs_disc, hawcs_tdac, hawcs_bias, hawcs_inj. Levels above (SPICE,
-`spice/`): hawcs_core (csa + rpz + shaper), hawcs_afe (the analog front end), hawcs_channel (front end and
-logic). Logic: `rtl/hawcs_logic.sv`.
+`spice/`): hawcs_core (csa + rpz + shaper, the drawn core), hawcs_afe (the analog front end),
+hawcs_channel (front end and logic). Logic: `rtl/hawcs_logic.sv`.
 
 ## Results
 
-Schematic figures from the sign-off run `signoff run signoff/hawcs.toml` that `.ci/run` made in a clean
-clone with an empty HOME on 2026-12-23 (commit 7c230bb, in a sibling clone beside ../shared; verdict SIGNOFF OPEN, lock
-passed, every built row met; 2620 s on 8 cores). ngspice 45, sky130A combined models; corners tt 1.8 V 27 C; ss_cold ss 1.71 V -20 C,
-high R and C; ff_hot ff 1.89 V 70 C, low R and C. No figure is from an extracted layout or from the
-model yet. A new sign-off run writes its table to build/signoff/hawcs/spec/table.md.
+From the sign-off runs `signoff run signoff/hawcs_core.toml` (SIGNOFF PASS: DRC of the kit's KLayout
+deck and Magic's rules, LVS, capacitance extraction, bench core_noise, the planted layout fault caught)
+and `signoff run signoff/hawcs.toml` (SIGNOFF OPEN: only the model's, the logic's and the flow's rows
+open) on commit f5d7fc2 (its figures from the clean run that `signoff run signoff/hawcs.toml --only faults` made of that tree), 2026-12-24; ngspice 45, sky130A combined models. Corners: tt 1.8 V 27 C;
+ss_cold ss 1.71 V -20 C, high R and C; ff_hot ff 1.89 V 70 C, low R and C. "extracted": the drawn core
+from Magic's extraction (scripts/merge_fingers.tcl merges its fingers), with the bias, discriminator,
+DAC, test charge and logic from their schematics. "schematic": the core's leaf schematics with the
+extraction's loads on IN, CSAO, SHI and SHO (benches that probe devices by name or break a loop inside
+the core), or a block alone. No figure is from the model yet. A sign-off run writes its table to
+build/signoff/hawcs/spec/table.md.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| ENC, 1.3 pF and 0.35 nA with shot noise (e- rms) | at most 250 (170 stretch at tt) | 163.2 | 141.9 | 183.9 | noise | schematic, sign-off run of 7c230bb |
-| peaking time, 3000 e- (us) | 0.7 to 1.4 | 1.027 | 1.202 | 0.899 | pulse | schematic, sign-off run of 7c230bb |
-| INL 500 to 6000 e- (% FS) | at most 2 | 0.57 | 0.60 | 0.64 | linearity | schematic, sign-off run of 7c230bb |
-| largest trim step (e-) | at most 100 | 51.7 | 58.5 | 45.8 | dac | schematic, sign-off run of 7c230bb |
-| trimmed threshold dispersion (e- sigma, 30 mismatch samples, noiseless) | at most 40, tt | 20.8 | | | trim | schematic, sign-off run of 7c230bb |
-| the same at code 16 before the search (e- sigma), reported | (500, stretch) | 157.0 | | | trim | schematic, sign-off run of 7c230bb |
-| supply disturbance, 20 mVpp 1 MHz (e- peak) | at most 150 | 116.8 | 121.7 | 124.4 | supply | schematic, sign-off run of 7c230bb |
-| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 44.8 | | | power | schematic, sign-off run of 7c230bb |
-| count of 64 pulses, 3000 e-, 100 kHz, after the search | 64 | 64 | 64 | 64 | function | schematic, sign-off run of 7c230bb |
-| CSA loop phase margin (deg) | at least 60 | 74.9 | 75.9 | 75.0 | csa_loop | schematic, sign-off run of 7c230bb |
-| shaper loop phase margin (deg) | at least 60 | 75.6 | 76.9 | 74.6 | shaper_loop | schematic, sign-off run of 7c230bb |
-| bias start-up, reference after 100 us (ratio) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | startup | schematic, sign-off run of 7c230bb |
-| baseline shift, 0.35 nA leakage (mV) | at most 5 (stretch) | 0.39 | 0.44 | 0.48 | leakage | schematic, sign-off run of 7c230bb |
-| ENC at the chosen tau over the sweep's lowest | at most 1.02, tt | 1.008 | | | noise_opt | schematic, sign-off run of 7c230bb |
-| ENC at the chosen width over the sweep's lowest | at most 1.02, tt | 1.001 | | | noise_opt | schematic, sign-off run of 7c230bb |
-| SHI - IN at the operating point (mV), project row | -5 to 5 | -0.77 | -4.16 | 2.91 | op | schematic, sign-off run of 7c230bb |
-| holder current at the operating point (nA), project row | 0 to 250 | 133.4 | 66.3 | 208.3 | op | schematic, sign-off run of 7c230bb |
-| holder start from zero current (ms), project row | at most 100 | 39.1 | 10.8 | 69.8 | holder_start | schematic, sign-off run of 7c230bb |
-| holder lag, leakage ramp 0 to 0.35 nA in 100 ms (mV), project row | at most 10 | 4.8 | 2.6 | 5.3 | holder_ramp | schematic, sign-off run of 7c230bb |
+| ENC, 1.3 pF and 0.35 nA with its shot noise on IN (e- rms) | at most 250; 170 at tt (stretch) | 146.3 | 129.9 | 165.3 | noise | extracted |
+| peaking time, 3000 e- (us) | 0.7 to 1.4 | 1.026 | 1.137 | 0.908 | pulse | extracted |
+| INL, 500 to 6000 e- (% FS) | at most 2 | 1.16 | 1.18 | 0.64 | linearity | extracted |
+| trimmed threshold dispersion, 30 mismatch samples, noiseless (e- sigma) | at most 40, tt | 23.5 |  |  | trim | extracted |
+| the same at trim code 16 before the search (e- sigma), reported | 500 (stretch) | 87.5 |  |  | trim | extracted |
+| largest trim step (e-) | at most 100 | 43.2 | 50.1 | 36.4 | dac | extracted |
+| supply disturbance, 20 mVpp square at 1 MHz, board return (e- peak) | at most 150 | 34.7 | 40.5 | 44.5 | supply | extracted |
+| the same, chip alone (e- peak), reported |  | 36.9 | 42.0 | 46.6 | supply | extracted |
+| the same at 100 kHz, board return (e- peak), project row R14 | at most 150 | 54.2 | 45.4 | 58.3 | supply | extracted |
+| the same at 100 kHz, chip alone (e- peak), reported |  | 62.8 | 56.2 | 64.7 | supply | extracted |
+| HIT edges from the ripples alone, project row R14 | 0 | 0 | 0 | 0 | supply | extracted |
+| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 44.3 |  |  | power | extracted |
+| count of 64 pulses of 3000 e- at 100 kHz after the trim search | 64 | 64 | 64 | 64 | function | extracted |
+| threshold before the 64th pulse minus before EN (e-), project row R17 | -40 to 40 | 35.8 | 38.2 | 32.6 | function | extracted |
+| undershoot 3 to 30 us after 3000 e- (% of peak), project row R12 | at most 1 | 0.21 | 0.38 | 0.17 | pulse | extracted |
+| baseline shift with 0.35 nA leakage (mV) | at most 5 (stretch) | 0.09 | 0.25 | 0.07 | leakage | extracted |
+| holder start from zero current (ms), project row | at most 100 | 20.2 | 23.7 | 14.9 | holder_start | extracted |
+| holder lag, leakage 0 to 0.35 nA in 100 ms (mV), project row | at most 10 | 0.92 | 4.31 | 1.74 | holder_ramp | extracted |
+| CSA loop phase margin (deg) | at least 60 | 67.1 | 67.5 | 67.5 | csa_loop | schematic with the extraction's loads |
+| shaper loop phase margin (deg) | at least 60 | 74.0 | 76.7 | 70.7 | shaper_loop | schematic with the extraction's loads |
+| ENC at the chosen tau over the sweep's lowest | at most 1.02, tt | 1.0127 |  |  | noise_opt | schematic with the extraction's loads |
+| ENC at the chosen input width over the sweep's lowest | at most 1.02, tt | 1.0061 |  |  | noise_opt | schematic with the extraction's loads |
+| SHI - IN at the operating point (mV), project row R1 | -5 to 5 | 0.29 | 0.90 | -0.16 | op | schematic with the extraction's loads |
+| holder current at the operating point (nA), project row R6 | 0 to 250 | 120.6 | 46.8 | 204.6 | op | schematic with the extraction's loads |
+| least Vds over saturation of 115 devices (mV), project row R15 | at least 100 | 111.5 | 109.2 | 107.5 | op | schematic with the extraction's loads |
+| reset floor with no leakage (nA), project row | at least 0.1 | 0.18 | 0.39 | 0.19 | op | schematic with the extraction's loads |
+| SHO - VBL with no leakage (mV), project row | -5 to 5 | -0.01 | 1.33 | -1.66 | op | schematic with the extraction's loads |
+| SHO - VBL with 3 nA of leakage (mV), project row | -5 to 5 | 0.39 | 1.94 | -1.28 | op | schematic with the extraction's loads |
+| bias reference 100 us after power-up (ratio) | 0.95 to 1.05 | 1.000 | 0.998 | 1.000 | startup | schematic (bias) |
+| HIT within 0.1 mV of a trip point: distance from a rail (of VDD), project row R18 | at most 0.1 | 0.014 | 0.016 | 0.010 | disc | schematic (discriminator) |
+| ENC of the extracted core alone, 1.3 pF, 0.35 nA, the discriminator's load (e- rms) | at most 250 | 143.8 | 127.8 | 162.5 | core_noise (signoff/hawcs_core.toml) | extracted |
 
-The noise-optimal point: input device lvt PMOS W = 160 um, L = 1 um at 6.25 uA, shaping at its design
-value (tau scale 1.0). The width sweep's lowest ENC is at 176 um (162.97 e-, against 163.17 at 160); the
-tau sweep's at 1.2 (161.83 e-), which would put the ss_cold peaking time at about 1.44 us, over the
-1.4 us limit, so the design keeps 1.0 (bench noise_opt, same run).
-
-What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+Outside CI, on commit d07a9ea's tree (Rsh 2430 um, MBL L = 12, before the crossings' fixes; make crossings and make supply-sweep were not run again on the final shaping): the crossings of the ranges (doc/crossings.md, `make crossings`), the
+disturbance from 10 kHz to 10 MHz (doc/supply_sweep.md, `make supply-sweep`) and review R4's ledger of
+IN's capacitances (doc/in_ledger.md, `make ledger`: 1.70 fF to nodes that do not ride VDD, budget 2.8).
+What is not met or not built yet is listed, with its reason, in `signoff/pending`. The review table is
+doc/design_review.rst, the design's failures and their fixes doc/design-notes.md.
 
 ## Tools this project needs
 
 - `signoff`, the sign-off command of this machine kind: it judges every row above from the benches at the
-  three corners. Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
-  that all that failed stands in signoff/pending.
-- ngspice 45 (with d_cosim), xschem, Icarus Verilog, Yosys, Tcl 8.6, GNU make, ImageMagick (plots), and
-  the sky130A kit under `$PDK_ROOT`.
+  three corners, and the drawn core's DRC, LVS and extraction. Its last line is the verdict, and only
+  **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending.
+- ngspice 45 (with XSPICE and d_cosim), xschem, Magic, Icarus Verilog, Yosys, Tcl 8.6 with Tcllib, GNU
+  make, ImageMagick (plots), Python with the klayout module (the layout's picture only), and the sky130A
+  kit under `$PDK_ROOT`.
 
 ## Two commands
 
 On a fresh machine of this kind, from the project's root:
 
-    make channel     # builds netlists and logic, then runs the whole channel at typical (function bench)
-    make check       # builds everything, runs the measurement tests, then `signoff run signoff/hawcs.toml`
+    make channel     # builds netlists, logic, layout and extraction, then the whole channel at typical (function bench)
+    make check       # builds everything, runs the project's tests, then `signoff run` of signoff/hawcs_core.toml and signoff/hawcs.toml
 
 `make check` is the test command that CI (`.ci/run`) runs; it prints signoff/pending before the sign-off.
-It took 2620 s (44 minutes) on 8 cores in the run above, over the 30 minutes that CI aims at: most of it is
-the trim row's 30 mismatch samples, each a trim search of 0.85 ms of the whole channel with its 5 MHz
-clock (about 6 minutes a sample). The datasheet's plots come from `make plots` after a sign-off run.
+
+## Cost of the sign-off
+
+Each bench's runs in the sign-off run named above, their wall times summed (every ngspice run is one
+thread; the run shared the 8 cores with nothing else of the project's, at times with scratch runs):
+
+| bench | runs | minutes |
+|---|---|---|
+| csa_loop | 3 | 0.7 |
+| dac | 3 | 5.3 |
+| disc | 3 | 14.9 |
+| function | 3 | 16.1 |
+| holder_ramp | 3 | 3.2 |
+| holder_start | 3 | 3.9 |
+| leakage | 3 | 0.4 |
+| linearity | 3 | 4.8 |
+| noise | 3 | 1.5 |
+| noise_opt | 1 | 7.7 |
+| op | 3 | 9.9 |
+| power | 1 | 15.1 |
+| pulse | 3 | 2.3 |
+| shaper_loop | 3 | 0.9 |
+| startup | 3 | 1.2 |
+| supply | 3 | 3.5 |
+| trim | 30 | 80.1 |
+
+The whole `signoff run signoff/hawcs.toml` of commit c19994f took 1624 s on 8 cores and 156 CPU minutes
+(9341 s user), and signoff/hawcs_core.toml 49 s and 2 CPU minutes: over the 120 CPU minutes that the
+sign-off aims at and over the 150 that CI allows. Most of it is the trim row's 30 mismatch samples (about
+2.7 minutes each: a 0.85 ms search of the whole channel, then nine trials at two codes), the function bench
+(three corners of a search and 64 pulses) and the discriminator's and power benches. See signoff/pending
+(sign-off time).
 
 ## Layout of the repository
 
-`xschem/` leaf cells; `spice/` levels above; `benches/` ngspice decks, the trim command bench and the
-Tcl measurement scripts (`benches/meas/`); `rtl/` the logic; `flow/` synthesis; `scripts/` netlisting,
-the synthesised-netlist writer and the datasheet plots; `signoff/` the configuration, the locked limits
-and the pending list; `tests/` the measurement tests, their cases and the planted faults; `docs/`
-datasheet, design notes, review table and plots.
+`xschem/` leaf cells; `spice/` levels above; `layout/` the drawn core (Magic Tcl); `benches/` ngspice decks,
+the trim command bench and the Tcl measurement library (`benches/meas/`); `rtl/` the logic; `flow/`
+synthesis (kit cells, and XSPICE gates for the long benches); `scripts/` netlisting, the extraction's
+finger merging, the netlist writers, the records' generators and the plots; `signoff/` the configurations,
+the locked limits and the pending list; `tests/` the project's tests, their cases and the planted faults;
+`doc/` datasheet, design notes, review table, records and plots.

@@ -1,15 +1,14 @@
-# HAWCS datasheet (first cut, schematic)
+# HAWCS datasheet
 
 One photon-counting channel for a p-on-n silicon strip (1.3 pF, 0.35 nA), 2 to 20 keV (552 to 5525 e-
 at 3.62 eV a pair), SKY130 (sky130A), 1.8 V devices only.
 
-Every figure here is from a **schematic** simulation: ngspice 45 with the sky130A combined models, the
-cells netlisted from xschem, junction areas on every device and estimated wire loads. Each names its
-bench; all come from one sign-off run, `signoff run signoff/hawcs.toml` as `.ci/run` made it in a clean
-clone on 2026-12-23 (commit 7c230bb, verdict SIGNOFF OPEN: every built row met, the unbuilt parts
-pending). No figure is from an extracted layout, and the real-number model is not built yet. Transient
-devices in ngspice are silent: ENC is an estimate from `.noise`, and the trimmed threshold dispersion is a
-noiseless mismatch run.
+The electrical characteristics below are from the drawn core extracted (Magic, capacitance only) with
+the other blocks as schematics, each with its bench. The curves and the procedure further down are still
+those of the first cut (sign-off run of 7c230bb, schematic), as their captions say; the reference manual
+with the tester's procedure and its plots for this design comes with the model (signoff/pending).
+Board requirement: the strip's return filtered to VDD with a time constant of 10 ms or more (bench
+supply; review R13).
 
 ## Operating conditions
 
@@ -18,7 +17,7 @@ noiseless mismatch run.
 | supply VDD (analog and logic) | 1.71 to 1.89 V |
 | temperature | -20 to 70 C |
 | corners simulated | tt (1.8 V, 27 C); ss_cold (ss, 1.71 V, -20 C, high R and C); ff_hot (ff, 1.89 V, 70 C, low R and C) |
-| ITHR (sunk by the channel) | 100 nA nominal (code 16 then sits near 1500 e- at tt), linear to 500 nA |
+| ITHR (sunk by the channel) | 220 nA nominal (the trim and function benches), linear to 500 nA |
 | VCAL | VDD - Q*e/Ctest; Ctest = 9.25 fF at tt (7.75 fF area and 1.50 fF perimeter of the 2 x 2 um MIM, from the kit's model), so 1500 e- is VDD - 26.0 mV |
 | CLK | 5 MHz nominal |
 
@@ -36,49 +35,48 @@ noiseless mismatch run.
 | COUNT[7:0], TRIM[4:0], BUSY | out | counter (saturates at 255), trim code, search running |
 | SHO, VTHL | analog out | monitors: shaper output and local threshold (high impedance) |
 
-## Electrical characteristics (schematic)
+## Electrical characteristics
 
-| figure | tt | ss_cold | ff_hot | limit | bench |
-|---|---|---|---|---|---|
-| gain at SHO (uV/e-) | 23.0 | 20.0 | 25.8 | | pulse |
-| peaking time, 3000 e- (us) | 1.027 | 1.202 | 0.899 | 0.7 to 1.4 | pulse |
-| ENC, strip and its 2qIL on the input (e- rms) | 163.2 | 141.9 | 183.9 | 250; 170 at tt (stretch) | noise |
-| INL, 500 to 6000 e- (% FS) | 0.57 | 0.60 | 0.64 | 2 | linearity |
-| 6000 e- peak (mV) | 133.6 | 116.1 | 150.3 | | linearity |
-| VTHL - VBL over the gain at trim code 16, ITHR 100 nA (e-) | 1203 | 1430 | 1020 | | dac |
-| trim range, code 0 to 31, same measure (e-) | 1598 | 1810 | 1418 | | dac |
-| largest trim step (e-) | 51.7 | 58.5 | 45.8 | 100 | dac |
-| supply disturbance, 20 mVpp square at 1 MHz (e- peak) | 116.8 | 121.7 | 124.4 | 150 | supply |
-| count of 64 pulses of 3000 e- at 100 kHz after the search | 64 | 64 | 64 | 64 | function |
-| trim code found by the search (nominal sample) | 16 | 16 | 15 | | function |
-| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | 44.8 | | | 70 | power |
-| CSA loop phase margin (deg) / crossover (MHz) | 74.9 / 1.11 | 75.9 / 1.11 | 75.0 / 1.12 | 60 | csa_loop |
-| shaper loop phase margin (deg) / crossover (MHz) | 75.6 / 0.90 | 76.9 / 0.86 | 74.6 / 0.95 | 60 | shaper_loop |
-| bias reference 100 us after a 10 us or 1 ms VDD ramp (ratio) | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 | startup |
-| baseline shift with 0.35 nA leakage (mV) | 0.39 | 0.44 | 0.48 | 5 (stretch) | leakage |
-| SHI - IN at the operating point (mV) | -0.77 | -4.16 | 2.91 | -5 to 5 | op |
-| SHO - VBL at the operating point (mV) | -4.36 | -2.20 | -4.81 | | op |
-| baseline holder current (nA) | 133.4 | 66.3 | 208.3 | 0 to 250 | op |
-| quiescent supply current, analog (uA) | 22.2 | 19.7 | 25.5 | | op |
-| settling from zero holder current (ms) | 39.1 | 10.8 | 69.8 | 100 | holder_start |
-| SHO lag under a 0 to 0.35 nA leakage ramp in 100 ms (mV) | 4.8 | 2.6 | 5.3 | 10 | holder_ramp |
+From the clean run that `signoff run signoff/hawcs.toml --only faults` made of commit f5d7fc2's tree,
+2026-12-24 (the drawn core extracted unless the last column says schematic; see README.md):
 
-The discriminator's 50% point lies about 290 e- above VTHL - VBL over the gain (SHO's baseline sits a few
-mV under VBL, and the discriminator needs overdrive): at tt the 30 mismatch samples of bench trim put the
-50% point at code 16 at 1489 e- on average.
+| row | limit | tt | ss_cold | ff_hot | bench | from |
+|---|---|---|---|---|---|---|
+| ENC, 1.3 pF and 0.35 nA with its shot noise on IN (e- rms) | at most 250; 170 at tt (stretch) | 146.3 | 129.9 | 165.3 | noise | extracted |
+| peaking time, 3000 e- (us) | 0.7 to 1.4 | 1.026 | 1.137 | 0.908 | pulse | extracted |
+| INL, 500 to 6000 e- (% FS) | at most 2 | 1.16 | 1.18 | 0.64 | linearity | extracted |
+| trimmed threshold dispersion, 30 mismatch samples, noiseless (e- sigma) | at most 40, tt | 23.5 |  |  | trim | extracted |
+| the same at trim code 16 before the search (e- sigma), reported | 500 (stretch) | 87.5 |  |  | trim | extracted |
+| largest trim step (e-) | at most 100 | 43.2 | 50.1 | 36.4 | dac | extracted |
+| supply disturbance, 20 mVpp square at 1 MHz, board return (e- peak) | at most 150 | 34.7 | 40.5 | 44.5 | supply | extracted |
+| the same, chip alone (e- peak), reported |  | 36.9 | 42.0 | 46.6 | supply | extracted |
+| the same at 100 kHz, board return (e- peak), project row R14 | at most 150 | 54.2 | 45.4 | 58.3 | supply | extracted |
+| the same at 100 kHz, chip alone (e- peak), reported |  | 62.8 | 56.2 | 64.7 | supply | extracted |
+| HIT edges from the ripples alone, project row R14 | 0 | 0 | 0 | 0 | supply | extracted |
+| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 44.3 |  |  | power | extracted |
+| count of 64 pulses of 3000 e- at 100 kHz after the trim search | 64 | 64 | 64 | 64 | function | extracted |
+| threshold before the 64th pulse minus before EN (e-), project row R17 | -40 to 40 | 35.8 | 38.2 | 32.6 | function | extracted |
+| undershoot 3 to 30 us after 3000 e- (% of peak), project row R12 | at most 1 | 0.21 | 0.38 | 0.17 | pulse | extracted |
+| baseline shift with 0.35 nA leakage (mV) | at most 5 (stretch) | 0.09 | 0.25 | 0.07 | leakage | extracted |
+| holder start from zero current (ms), project row | at most 100 | 20.2 | 23.7 | 14.9 | holder_start | extracted |
+| holder lag, leakage 0 to 0.35 nA in 100 ms (mV), project row | at most 10 | 0.92 | 4.31 | 1.74 | holder_ramp | extracted |
+| CSA loop phase margin (deg) | at least 60 | 67.1 | 67.5 | 67.5 | csa_loop | schematic with the extraction's loads |
+| shaper loop phase margin (deg) | at least 60 | 74.0 | 76.7 | 70.7 | shaper_loop | schematic with the extraction's loads |
+| ENC at the chosen tau over the sweep's lowest | at most 1.02, tt | 1.0127 |  |  | noise_opt | schematic with the extraction's loads |
+| ENC at the chosen input width over the sweep's lowest | at most 1.02, tt | 1.0061 |  |  | noise_opt | schematic with the extraction's loads |
+| SHI - IN at the operating point (mV), project row R1 | -5 to 5 | 0.29 | 0.90 | -0.16 | op | schematic with the extraction's loads |
+| holder current at the operating point (nA), project row R6 | 0 to 250 | 120.6 | 46.8 | 204.6 | op | schematic with the extraction's loads |
+| least Vds over saturation of 115 devices (mV), project row R15 | at least 100 | 111.5 | 109.2 | 107.5 | op | schematic with the extraction's loads |
+| reset floor with no leakage (nA), project row | at least 0.1 | 0.18 | 0.39 | 0.19 | op | schematic with the extraction's loads |
+| SHO - VBL with no leakage (mV), project row | -5 to 5 | -0.01 | 1.33 | -1.66 | op | schematic with the extraction's loads |
+| SHO - VBL with 3 nA of leakage (mV), project row | -5 to 5 | 0.39 | 1.94 | -1.28 | op | schematic with the extraction's loads |
+| bias reference 100 us after power-up (ratio) | 0.95 to 1.05 | 1.000 | 0.998 | 1.000 | startup | schematic (bias) |
+| HIT within 0.1 mV of a trip point: distance from a rail (of VDD), project row R18 | at most 0.1 | 0.014 | 0.016 | 0.010 | disc | schematic (discriminator) |
+| ENC of the extracted core alone, 1.3 pF, 0.35 nA, the discriminator's load (e- rms) | at most 250 | 143.8 | 127.8 | 162.5 | core_noise (signoff/hawcs_core.toml) | extracted |
 
-Noise-optimal point (bench noise_opt, tt): input lvt PMOS W = 160 um, L = 1 um, 6.25 uA. ENC over the
-width sweep at fixed current and length: 169.2, 166.0, 164.9, 163.3, **163.2**, 163.0, 164.2, 165.7,
-167.4 e- at 96 to 224 um in steps of 16 um (chosen point over the lowest: 1.001). Over the shaping-time
-sweep (both shaping resistors scaled): 171.3, 167.4, 165.1, 163.2, **163.2**, 162.2, 161.8, 162.0,
-162.3 e- at 0.6 to 1.4 (1.008). The flat minimum past 1.0 is not taken: at 1.2 the peaking time at
-ss_cold would be about 1.44 us, over the 1.4 us limit.
-
-Threshold after trim (bench trim, tt, 30 mismatch samples with fixed seeds, noiseless transients; the
-search by the RTL in d_cosim, the 50% point from the strip model's charge): 20.8 e- sigma (limit 40),
-1406 to 1495 e-, mean 1467 e- (the search keeps a bit while the threshold is still under the test charge,
-so it lands up to one step low). Before the search, at code 16: 157.0 e- sigma, mean 1489 e-. Codes found:
-8 to 20, mean 15.6. Test plate swing 27.4 mV on average for VCAL 26.0 mV under VDD.
+The trim search's codes and the thresholds of the 30 mismatch samples are in that run's trim records;
+the dispersion after the search is 23.5 e- sigma (row 40). ENC is an estimate from .noise with the
+strip's and the reset's shot noise at 2qIL each (bench noise).
 
 ## Curves
 
@@ -129,6 +127,6 @@ unless EN is high.
 
 ## Known limits of this cut
 
-- Nothing is drawn: ENC and every other figure are from the schematic.
+- The curves and the procedure's figures above are the first cut's (schematic).
 - The real-number model, the logic bench and reset test, and the logic's OpenROAD flow are not built.
 - The list of what is unmet or unbuilt, with reasons, is signoff/pending.

@@ -176,7 +176,8 @@ proc write_thr_deck {name code tag nodeset} {
     puts $fh ".endc\n.end"
     close $fh
 }
-# the front end's operating point at code 16, first: the search starts from it (its names under xch)
+# 1. the front end's operating point at code 16, first (the search starts from it, its names under xch),
+# then the search; 2, 3 below use the same operating point at code 16
 write_thr_op_deck thr_op_mid 16
 run_plain thr_op_mid
 proc search_nodeset {name} {

@@ -130,7 +130,9 @@ thread; the run shared the 8 cores with nothing else of the project's, at times 
 
 The whole `signoff run signoff/hawcs.toml` of commit c19994f took 1624 s on 8 cores and 156 CPU minutes
 (9341 s user), and signoff/hawcs_core.toml 49 s and 2 CPU minutes: over the 120 CPU minutes that the
-sign-off aims at and over the 150 that CI allows. Most of it is the trim row's 30 mismatch samples (about
+sign-off aims at. The whole of CI (`.ci/run`) on a clean clone of f5d7fc2, with the trim search's
+solved start and the power bench's smooth clock, took 23 min 51 s on 8 cores and about 149 core-minutes
+(147.6 user, 1.8 sys): within the 150 that CI allows, over the 120 aimed at. Most of it is the trim row's 30 mismatch samples (about
 2.7 minutes each: a 0.85 ms search of the whole channel, then nine trials at two codes), the function bench
 (three corners of a search and 64 pulses) and the discriminator's and power benches. See signoff/pending
 (sign-off time).

@@ -1,9 +1,12 @@
 * HAWCS linearity: 500, 1000, 2000, 3000, 4000, 5000 and 6000 e- from the strip model, one every 25 us
 * from 5 us (each has settled before the next); peaks against the injected charges in
-* benches/meas/linearity_post.tcl.
+* benches/meas/linearity_post.tcl. tmax is the transient's step ceiling: 10 ns in the sign-off, where
+* it reads INL up to 0.15% FS low at the fastest crossing; the record row of signoff/records.toml runs
+* 2.5 ns, where halving the ceiling moves INL by under 0.05% FS.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice
-.param ithr=220n qe=1.602176634e-19
+.param ithr=220n qe=1.602176634e-19 tmax=10n
+.csparam tmax={tmax}
 vdd VDD 0 {vdd}
 xafe VDD 0 IN ITHR VCAL TP T4 T3 T2 T1 T0 HIT SHO VTHL hawcs_afe
 xlog VDD 0 TP T4 T3 T2 T1 T0 hawcs_static_logic
@@ -25,7 +28,7 @@ vcal VCAL 0 {vdd}
 * gmin and source stepping cannot pass the discriminator's hysteresis latch at ff_hot (doc/design-notes.md)
 .ic v(hit)=0
 .control
-tran 10n 175u
+tran 10n 175u 0 $&tmax
 wrdata lin_sho.txt v(sho)
 let qin = integ(i(vqm))
 wrdata lin_q.txt qin

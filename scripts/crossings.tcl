@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # The crossings record: tclsh scripts/crossings.tcl OUT.md [CORES]
 # Runs each block's short benches once at the crossings of the specification's ranges (the corners of
-# signoff/records.toml beyond the channel's three: ss at 70 C and 1.71 V, ff at -20 C and 1.71 V, ss with
-# low R and C, ff with high R and C) through `signoff sim`, and writes every figure they print, then the
+# signoff/records.toml beyond the channel's three: ff at 70 C and 1.71 V, ss at 70 C and 1.71 V, ff at
+# -20 C and 1.71 V, ss with low R and C, ff with high R and C) through `signoff sim`, and writes every
+# figure they print (a bench that a row of records.toml runs at other parameters too, such as linearity
+# at a 2.5 ns step ceiling, prints a line for each), then the
 # headroom of every analog MOS device of the front end at each crossing (from the op bench's operating
 # point: |Vds| - max(|Vdsat|, |Vgs| - |Vth|), with the devices that the op bench counts as meant to be in
 # saturation marked). Outside CI (make crossings). Fails on any bench that prints no figure.
@@ -13,7 +15,7 @@ set cores [expr {[llength $argv] > 1 ? [lindex $argv 1] : 4}]
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root benches meas hawcs_meas.tcl]
-set corners {ss_hot_lowv ff_cold_lowv ss_rc_low ff_rc_high}
+set corners {ff_hot_lowv ss_hot_lowv ff_cold_lowv ss_rc_low ff_rc_high}
 set benches {op pulse noise linearity dac supply disc csa_loop shaper_loop startup leakage}
 set figs [dict create]
 set rows [dict create]
@@ -23,9 +25,13 @@ foreach c $corners {
         # signoff sim exits non-zero when a row is missed: the figures are still printed
     }
     foreach b $benches {
-        if {![regexp -line "^$b $c: (.*)\$" $log -> line]} { die "$b at $c printed no figures (see $dir)" }
-        if {![regexp {=} $line]} { die "$b at $c: $line" }
-        dict set figs $c $b $line
+        if {![regexp -line "^$b $c: " $log]} { die "$b at $c printed no figures (see $dir)" }
+        set lines {}
+        foreach {- at line} [regexp -all -line -inline "^$b $c( \\S+)?: (.*)\$" $log] {
+            if {![regexp {=} $line]} { die "$b at $c$at: $line" }
+            lappend lines "[expr {$at eq {} ? {} : "([string trim $at]) "}]$line"
+        }
+        dict set figs $c $b $lines
     }
     foreach l [split $log \n] {
         if {[regexp {^row (\S+), (met|missed)[^:]*: (.*) at } $l -> name st v]} { dict set rows $c $name "$st: $v" }
@@ -42,7 +48,9 @@ proc margins {dir} {
     set fh [open [file join $dir .spiceinit] w]
     puts $fh "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"; close $fh
     set fh [open [file join $dir list.sp] w]; puts $fh "$head.control\nlisting expand\n.endc$tail"; close $fh
-    set lst [exec sh -c "cd '$dir' && ngspice -b list.sp 2>&1"]
+    # (ngspice exits 1 after a listing with no analysis: the device list below is the check; its warnings
+    # go to list.err, since on one stream they broke listing lines)
+    catch {exec sh -c "cd '$dir' && ngspice -b list.sp 2>list.err"} lst
     set devs {}
     foreach l [split $lst \n] {
         if {[regexp {^\s*\d+\s*:\s*(m\.xafe\.\S+)} $l -> d] && ![string match *sky130_fd_sc* $l] && ![regexp {\.x(i[0-9]|bt|ib|it|gi|ti|tna|eni|hi1)} $d]} { lappend devs $d }
@@ -70,7 +78,7 @@ puts $fh "signoff/records.toml), on the channel's configuration (the drawn core 
 puts $fh "core's leaf schematics). Outside CI."
 puts $fh ""
 puts $fh "| crossing | process, supply, temperature, R and C |\n|---|---|"
-puts $fh "| ss_hot_lowv | ss, 1.71 V, 70 C, high |\n| ff_cold_lowv | ff, 1.71 V, -20 C, low |\n| ss_rc_low | ss, 1.71 V, -20 C, low |\n| ff_rc_high | ff, 1.89 V, 70 C, high |"
+puts $fh "| ff_hot_lowv | ff, 1.71 V, 70 C, low |\n| ss_hot_lowv | ss, 1.71 V, 70 C, high |\n| ff_cold_lowv | ff, 1.71 V, -20 C, low |\n| ss_rc_low | ss, 1.71 V, -20 C, low |\n| ff_rc_high | ff, 1.89 V, 70 C, high |"
 puts $fh "\n## Rows of signoff/hawcs.toml at each crossing\n"
 puts $fh "| row | [join $corners { | }] |"
 puts $fh "|---|[string repeat ---| [llength $corners]]"
@@ -83,7 +91,7 @@ foreach n $names {
 puts $fh "\n## Every figure\n"
 foreach b $benches {
     puts $fh "### $b\n"
-    foreach c $corners { puts $fh "- $c: [dict get $figs $c $b]" }
+    foreach c $corners { foreach line [dict get $figs $c $b] { puts $fh "- $c: $line" } }
     puts $fh ""
 }
 puts $fh "## Headroom of every analog MOS device (mV)\n"

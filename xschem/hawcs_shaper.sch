@@ -65,7 +65,7 @@ C {lab_pin.sym} 1480 130 0 1 {name=l_MD_S lab=VSS}
 C {lab_pin.sym} 1440 100 0 0 {name=l_MD_G lab=ND}
 C {lab_pin.sym} 1480 100 0 1 {name=l_MD_B lab=VSS}
 T {sink mirror diode, 24 unit fingers} 1520 60 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MS L=10 W=63 nf=63 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 360 0 0 {name=MS L=10 W=96 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -81,7 +81,7 @@ SHI - IN is under 0.3 mV at three corners and Mpz
 copies Mf's large-signal current (review R17: 0.9
 mV left a slow tail after each pulse); sink wide
 for 100 mV of headroom (R15)} 260 320 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 360 0 0 {name=M4 L=0.5 W=4.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 620 360 0 0 {name=M4 L=0.5 W=18 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -91,7 +91,7 @@ C {lab_pin.sym} 640 390 0 1 {name=l_M4_S lab=F}
 C {lab_pin.sym} 600 360 0 0 {name=l_M4_G lab=VCN}
 C {lab_pin.sym} 640 360 0 1 {name=l_M4_B lab=VSS}
 T {fold cascode, 0.25 uA} 680 320 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 360 0 0 {name=M5 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1040 360 0 0 {name=M5 L=4 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1060 390 0 1 {name=l_M5_D lab=Y}
 C {lab_pin.sym} 1020 360 0 0 {name=l_M5_G lab=VBP}
 C {lab_pin.sym} 1060 360 0 1 {name=l_M5_B lab=VDD}
 T {load, 0.25 uA} 1100 320 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 360 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 360 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -1052,9 +1052,13 @@ set table_sh {XM1 XM2 XMPB XM5 XM6 XMD XMS XM4 XCC2}
 # side of VDD and VSS in every channel, and their trunks on either side of the spine (shielded, below).
 # The quiet nets' devices are drawn in four rows of their own at the top, left to right as listed, each
 # row ending at the spine, so that SI, VBLF, H and HOSB stay in one channel and A2O in two neighbouring ones:
-#   filter: C2, R2, Rsh, Csh and A2's follower (A2O, SHO);
+#   filter: C2, R2, Rsh, Csh, A2's follower (A2O, SHO) and the gate comparator's tail (GT, which follows
+#   A2O), to leave room in the next row for the gate's inverter;
 #   holder inputs: the holder pair's loads and tail, VBL's filter, the holder pair about the VBLF/SI switch,
-#   SI's filter, the A2O switch, the gate's comparator (SI, VBLF, A2O);
+#   SI's filter, the A2O switch, the gate's comparator and its inverter (SI, VBLF, A2O, GC). GC is the
+#   comparator's output, which its 0.25 uA slews: with the inverter among the hold-off's kit cells it ran
+#   to the spine and back with 30 fF of wiring, and the gate closed 0.25 us after A2O crossed it, so that
+#   SI took in 38 mV of a 3000 e- pulse's leading edge, which the integrator then sees (review R17);
 #   holder output: the bleed, the holder, the integrator's output stage and its tail's bias (VH, HOA, HOB,
 #   HOC, HA, HA2). These nodes carry nA: packed with A2 they shared its channel, where A2's output node O
 #   lay beside HA for the row's length (31 fF) and beside HOB in the spine, and each pulse kicked the
@@ -1064,10 +1068,10 @@ set table_sh {XM1 XM2 XMPB XM5 XM6 XMD XMS XM4 XCC2}
 # Each row's devices hang from its top, where their terminals are: a small switch in a tall row has stubs
 # as short as its neighbours' (bottom-aligned, XSWV's and XSWS's gate stubs ran 20 um beside VBLF and A2O).
 set rows_sh {
-    {XC2 XR2 XRSH XCSH XM8 XM7}
-    {XHLB XHLA XHNT XRVF XCVF XHMB XSWV XSWA XHMA XCSI XRSI XSWS XGM1 XGM2 XGNT XGL2 XGL1}
+    {XC2 XR2 XRSH XCSH XM8 XM7 XGNT}
+    {XHLB XHLA XHNT XRVF XCVF XHMB XSWV XSWA XHMA XCSI XRSI XSWS XGM1 XGM2 XGL2 XGL1 XGI1}
     {XMBL XMBL2 XMH XHPO XHNO XHNC XHLA2 XHN3 XHP3 XHN1 XHP1}
-    {XCH XHOU XHOD XCHB XHOS XCHO XHIN XHIP XHOP XHI1 XTNA XENI XGI1 XGI2 XTI1 XTN1 XTP2 XTP1 XCT}
+    {XCH XHOU XHOD XCHB XHOS XCHO XHIN XHIP XHOP XHI1 XTNA XENI XGI2 XTI1 XTN1 XTP2 XTP1 XCT}
 }
 set quiet {xsh/SI xsh/SG xsh/VBLF xsh/HOSB xsh/H xsh/A2O xsh/VH}
 # Families for the supply's ripple (architecture.md, supply rejection). The sensor returns to VDD, the

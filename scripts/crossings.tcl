@@ -27,7 +27,7 @@ foreach c $corners {
     foreach b $benches {
         if {![regexp -line "^$b $c: " $log]} { die "$b at $c printed no figures (see $dir)" }
         set lines {}
-        foreach {- at line} [regexp -all -line -inline "^$b $c( \\S+)?: (.*)\$" $log] {
+        foreach {- at line} [regexp -all -line -inline "^$b ${c}( \\S+)?: (.*)\$" $log] {
             if {![regexp {=} $line]} { die "$b at $c$at: $line" }
             lappend lines "[expr {$at eq {} ? {} : "([string trim $at]) "}]$line"
         }

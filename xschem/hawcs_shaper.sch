@@ -150,22 +150,22 @@ C {lab_pin.sym} 200 850 0 0 {name=l_CSH_c0 lab=SHI}
 C {lab_pin.sym} 200 910 0 0 {name=l_CSH_c1 lab=A2O}
 T {Csh 0.256 pF: gain N*Q/Csh, 23 uV per electron
 at SHO} 260 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='2360*tau' model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 880 0 0 {name=RSH W=0.35 L='2270*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 850 0 0 {name=l_RSH_P lab=A2O}
 C {lab_pin.sym} 620 910 0 0 {name=l_RSH_M lab=SHI}
 C {lab_pin.sym} 600 880 0 0 {name=l_RSH_B lab=VDD}
-T {Rsh 2360 um (about 2.3 MOhm at W=0.35): tau
-1.21 times the first cut's, near the noise optimum
-of bench noise_opt once A2 got faster (ENC within
-2% of the sweep's lowest), and the peaking time
-inside 0.7 to 1.4 us at the crossings too (ff at
-70 C with high R and C 1.41 us at 2430 um, make
-crossings); body on the VDD n-well shield} 680 840 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='1180*tau' model=res_high_po spiceprefix=X mult=1}
+T {Rsh 2270 um (about 2.2 MOhm at W=0.35): near the
+noise optimum of bench noise_opt (ENC within 2% of
+the sweep's lowest), with the peaking time inside
+0.7 to 1.4 us at the crossings too (ff at 70 C with
+high R and C 1.41 us at 2360 um once A2's fold
+carried 1 uA, 1.385 us here; make crossings); body
+on the VDD n-well shield} 680 840 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 880 0 0 {name=R2 W=0.35 L='1135*tau' model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 850 0 0 {name=l_R2_P lab=A2O}
 C {lab_pin.sym} 1040 910 0 0 {name=l_R2_M lab=SHO}
 C {lab_pin.sym} 1020 880 0 0 {name=l_R2_B lab=VDD}
-T {R2 1180 um, half of Rsh} 1100 840 0 0 0.16 0.16 {}
+T {R2 1135 um, half of Rsh} 1100 840 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 880 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 850 0 0 {name=l_C2_c0 lab=SHO}
 C {lab_pin.sym} 1460 910 0 0 {name=l_C2_c1 lab=VDD}

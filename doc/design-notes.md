@@ -355,3 +355,42 @@ three corners unless one is named; scratch variants of a run's deck are named as
   made slower for it: the planted slip is now Csh given C2's size (tests/faults/shaper_csh_size.patch).
 - **The power bench's clock.** Its pulse clock's 1 ns corners were breakpoints, as in the trim bench
   before: 12 minutes of the sign-off. The clock is now a smooth tanh of a sine, as the trim bench's was.
+
+## The fastest crossing: INL (extracted)
+Figures from `signoff sim` of the named bench and corner on the extracted core, 2026-12-24; "scratch"
+marks a copy of a run's deck or of the extraction edited by hand, not the design.
+
+- **INL over 2% at ss, -20 C, 1.71 V, low R and C (crossing ss_rc_low).** The linearity deck's 10 ns
+  step ceiling read 1.93% FS there; 5 ns 2.00, 2.5 ns 2.09, 1.25 ns 2.08 (scratch copies of the deck).
+  The deck now takes the ceiling as a parameter, and the record row inl_fine of signoff/records.toml
+  runs it at 2.5 ns: 2.087% FS, missed. Cause: A2's fold and load carried 0.25 uA against its input's
+  0.95 uA. At this crossing the pulse is fastest and Cf smallest; while CSAO stepped, A2 could not hold
+  SHI (19.8 mV down at 6000 e-, a third of CSAO's step), its input's current about doubled, the fold
+  cascode cut off (F up 79 mV: 13.1 uV/e- against 5.2 at 500 e-) and O slewed at the load's 0.25 uA. SHI's
+  excursion, and with it Mpz's departure from Mf's voltages, grew faster than the charge. Attempts
+  (scratch edits of the extraction, 2.5 ns): fold 0.5 uA, 1.72% (SHI 4 mV under IN); fold 1 uA, 1.32%
+  (SHI 3 mV under IN). Fix: load M5 two bias units (1 uA), fold cascode M4 and load cascode M6 four
+  times wider at the same density, fold sink MS 96 unit fingers so that A2's input keeps the CSA input's
+  density (SHI - IN -0.60 / -0.04 / -1.03 mV, op). With 95 fingers INL at ss_rc_low was 1.16%.
+- **The threshold under a pulse train climbed again (R17).** With A2's faster output the function bench
+  read 35.9 / 37.0 / 43.5 e- (tt / ss_cold / ff_hot; row 40; 95 fingers: 36.3 / 42.5 / 46.5). The holder's
+  gate closed 0.25 us after A2O crossed it (comparator output GC slewed by its 0.25 uA tail through 30 fF
+  of wiring to the hold-off's kit cells), and SI had by then sampled 38 mV of a 3000 e- pulse's leading
+  edge, which the integrator took in once the hold-off ended (a scratch copy of bench pulse, ff_hot).
+  A doubled comparator tail closed the gate at 0.33 us (R17 5.8 / 3.6 / 23.8 e-), but bench op then
+  found no operating point at ff_hot (as W = 2, nf = 1: none at all; as two W = 1 fingers: the 3 nA
+  sweep lost the channel's state). Every op point there already needs ngspice's true gmin stepping; a
+  guess of VBL, itl1 and itl2 of 500, KLU, pivtol, a 1e14 shunt or gmin 1e-13 did not mend the sweep
+  (scratch copies of its deck). Withdrawn. Fix, in the layout: the gate's inverter XGI1 beside the
+  comparator, its tail in the filter row (GC's wiring 15 fF); the gate closes at 0.35 us, SI samples
+  22.7 mV, R17 -1.9 / -9.8 / +8.6 e- (function).
+- **The crossings record without its headroom table.** scripts/crossings.tcl listed the devices with a
+  bare `listing`, after which ngspice exits 1; the script stopped there and the record ended after the
+  table's heading. Its warnings, on the same stream, also broke listing lines. Fix: the exit status is
+  not the check (the device list is) and the warnings go to a file of their own.
+- **Peaking over 1.4 us at ff, 70 C, high R and C (crossing ff_rc_high).** With A2's fold at 1 uA the
+  crossing peaked at 1.398 us, and once the gate's inverter moved (O 1.6 fF, SHI 2.4 fF more wiring)
+  at 1.415 us (pulse; 1.390 us before). The peaking time there follows A2's loop as much as the RC:
+  Rsh 2360 to 2300 um moved it only to 1.395 us. Fix: Rsh and R2 2270 and 1135 um: 1.385 us, 0.739 us
+  at ss with low R and C, and ENC at the design tau 1.0159 of the tau sweep's lowest (noise_opt, tt; row
+  1.02; 1.0145 at 2300 um). The planted fault follows (227 um).

@@ -47,6 +47,11 @@ iinj 0 M dc 0 ac 0
 * the discriminator is SHO's load here: its output HIT is held at its idle state (0), so that the operating
 * point need not solve the hysteresis latch, which Newton and its stepping cannot pass at ff_hot
 vhold HIT 0 0
+* the bias's levels as Newton's first guess (a guess, not a constraint), as in bench op: without it the
+* operating point of the crossing ss_rc_low failed gmin and source stepping, and ngspice's transient
+* fallback left the bias half on
+.nodeset v(vbn)=0.62 v(vbp)={vdd-1.13} v(vcn)=0.86 v(vcp)={vdd-0.85}
++ v(xbias.nc)=0.75 v(xbias.ng)=0.62 v(xbias.pg)={vdd-1.13}
 .control
 op
 alter vinj ac = 1

@@ -394,3 +394,8 @@ marks a copy of a run's deck or of the extraction edited by hand, not the design
   Rsh 2360 to 2300 um moved it only to 1.395 us. Fix: Rsh and R2 2270 and 1135 um: 1.385 us, 0.739 us
   at ss with low R and C, and ENC at the design tau 1.0159 of the tau sweep's lowest (noise_opt, tt; row
   1.02; 1.0145 at 2300 um). The planted fault follows (227 um).
+- **The loop benches' operating point.** After the change of Rsh the CSA loop bench at ss with low R
+  and C found no operating point (gmin and source stepping failed; ngspice's transient fallback left
+  the bias half on and the loop gain under 0 dB). Bench op has long given Newton the bias's levels as a
+  first guess; the loop benches now give the same guess, and both converge at the three corners and
+  the five crossings (csa_loop, shaper_loop).

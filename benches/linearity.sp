@@ -1,7 +1,7 @@
 * HAWCS linearity: 500, 1000, 2000, 3000, 4000, 5000 and 6000 e- from the strip model, one every 25 us
 * from 5 us (each has settled before the next); peaks against the injected charges in
 * benches/meas/linearity_post.tcl. tmax is the transient's step ceiling: 10 ns in the sign-off, where
-* it reads INL up to 0.15% FS low at the fastest crossing; the record row of signoff/records.toml runs
+* it reads INL up to 0.06% FS low at the fastest crossing; the record row of signoff/records.toml runs
 * 2.5 ns, where halving the ceiling moves INL by under 0.05% FS.
 .include spice/hawcs_afe.spice
 .include benches/lib/sensor.spice

@@ -213,3 +213,23 @@ Review of the first cut
      - the plate's settled levels 200 ns before each edge (meas::settled_levels)
      - trim
      - 26.0 mV at tt for VCAL 26.0 mV under VDD
+
+Found at the crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 26 16 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - run
+     - result
+   * - C1
+     - INL 2.09% FS at ss, -20 C, 1.71 V, low R and C, 2.5 ns step
+     - low
+     - A2's fold at 1 uA, so its output no longer slews
+     - linearity at 2.5 ns (records row inl_fine); make crossings
+     - 0.93% FS, extracted

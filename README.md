@@ -6,7 +6,7 @@ SkyWater SKY130 process (sky130A, 1.8 V devices only). One channel takes the hol
 amplifier, a first-order CR-RC shaper with pole-zero cancellation and a baseline holder, a discriminator
 with hysteresis, a 5-bit threshold trim DAC, a beta-multiplier bias, a test-charge capacitor, and an 8-bit
 counter with a trim-search state machine. The core (charge amplifier, reset and pole-zero pair, shaper)
-is drawn in Magic (332.7 x 407.4 um) and signed off extracted; the other blocks are schematics, and the logic is
+is drawn in Magic (333.5 x 424.0 um) and signed off extracted; the other blocks are schematics, and the logic is
 RTL with a Yosys mapping. The real-number model, the logic's own bench and its OpenROAD flow are not
 built yet (signoff/pending).
 
@@ -37,7 +37,7 @@ hawcs_channel (front end and logic). Logic: `rtl/hawcs_logic.sv`.
 From the sign-off runs `signoff run signoff/hawcs_core.toml` (SIGNOFF PASS: DRC of the kit's KLayout
 deck and Magic's rules, LVS, capacitance extraction, bench core_noise, the planted layout fault caught)
 and `signoff run signoff/hawcs.toml` (SIGNOFF OPEN: only the model's, the logic's and the flow's rows
-open) on commit f5d7fc2 (its figures from the clean run that `signoff run signoff/hawcs.toml --only faults` made of that tree), 2026-12-24; ngspice 45, sky130A combined models. Corners: tt 1.8 V 27 C;
+open) on commit 4e54ee1, 2026-12-25; ngspice 45, sky130A combined models. Corners: tt 1.8 V 27 C;
 ss_cold ss 1.71 V -20 C, high R and C; ff_hot ff 1.89 V 70 C, low R and C. "extracted": the drawn core
 from Magic's extraction (scripts/merge_fingers.tcl merges its fingers), with the bias, discriminator,
 DAC, test charge and logic from their schematics. "schematic": the core's leaf schematics with the
@@ -47,41 +47,48 @@ build/signoff/hawcs/spec/table.md.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| ENC, 1.3 pF and 0.35 nA with its shot noise on IN (e- rms) | at most 250; 170 at tt (stretch) | 146.3 | 129.9 | 165.3 | noise | extracted |
-| peaking time, 3000 e- (us) | 0.7 to 1.4 | 1.026 | 1.137 | 0.908 | pulse | extracted |
-| INL, 500 to 6000 e- (% FS) | at most 2 | 1.16 | 1.18 | 0.64 | linearity | extracted |
-| trimmed threshold dispersion, 30 mismatch samples, noiseless (e- sigma) | at most 40, tt | 23.5 |  |  | trim | extracted |
-| the same at trim code 16 before the search (e- sigma), reported | 500 (stretch) | 87.5 |  |  | trim | extracted |
-| largest trim step (e-) | at most 100 | 43.2 | 50.1 | 36.4 | dac | extracted |
-| supply disturbance, 20 mVpp square at 1 MHz, board return (e- peak) | at most 150 | 34.7 | 40.5 | 44.5 | supply | extracted |
-| the same, chip alone (e- peak), reported |  | 36.9 | 42.0 | 46.6 | supply | extracted |
-| the same at 100 kHz, board return (e- peak), project row R14 | at most 150 | 54.2 | 45.4 | 58.3 | supply | extracted |
-| the same at 100 kHz, chip alone (e- peak), reported |  | 62.8 | 56.2 | 64.7 | supply | extracted |
+| ENC, 1.3 pF and 0.35 nA with its shot noise on IN (e- rms) | at most 250; 170 at tt (stretch) | 149.5 | 132.7 | 169.0 | noise | extracted |
+| peaking time, 3000 e- (us) | 0.7 to 1.4 | 1.026 | 1.139 | 0.906 | pulse | extracted |
+| INL, 500 to 6000 e- (% FS) | at most 2 | 0.65 | 0.65 | 0.39 | linearity | extracted |
+| trimmed threshold dispersion, 30 mismatch samples, noiseless (e- sigma) | at most 40, tt | 18.3 |  |  | trim | extracted |
+| the same at trim code 16 before the search (e- sigma), reported | 500 (stretch) | 121.4 |  |  | trim | extracted |
+| largest trim step (e-) | at most 100 | 43.6 | 50.0 | 37.1 | dac | extracted |
+| supply disturbance, 20 mVpp square at 1 MHz, board return (e- peak) | at most 150 | 30.7 | 34.6 | 39.7 | supply | extracted |
+| the same, chip alone (e- peak), reported |  | 33.0 | 36.1 | 41.9 | supply | extracted |
+| the same at 100 kHz, board return (e- peak), project row R14 | at most 150 | 52.0 | 42.3 | 56.2 | supply | extracted |
+| the same at 100 kHz, chip alone (e- peak), reported |  | 60.8 | 53.2 | 62.6 | supply | extracted |
 | HIT edges from the ripples alone, project row R14 | 0 | 0 | 0 | 0 | supply | extracted |
-| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 44.3 |  |  | power | extracted |
+| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 42.1 |  |  | power | extracted |
 | count of 64 pulses of 3000 e- at 100 kHz after the trim search | 64 | 64 | 64 | 64 | function | extracted |
-| threshold before the 64th pulse minus before EN (e-), project row R17 | -40 to 40 | 35.8 | 38.2 | 32.6 | function | extracted |
-| undershoot 3 to 30 us after 3000 e- (% of peak), project row R12 | at most 1 | 0.21 | 0.38 | 0.17 | pulse | extracted |
-| baseline shift with 0.35 nA leakage (mV) | at most 5 (stretch) | 0.09 | 0.25 | 0.07 | leakage | extracted |
-| holder start from zero current (ms), project row | at most 100 | 20.2 | 23.7 | 14.9 | holder_start | extracted |
-| holder lag, leakage 0 to 0.35 nA in 100 ms (mV), project row | at most 10 | 0.92 | 4.31 | 1.74 | holder_ramp | extracted |
-| CSA loop phase margin (deg) | at least 60 | 67.1 | 67.5 | 67.5 | csa_loop | schematic with the extraction's loads |
-| shaper loop phase margin (deg) | at least 60 | 74.0 | 76.7 | 70.7 | shaper_loop | schematic with the extraction's loads |
-| ENC at the chosen tau over the sweep's lowest | at most 1.02, tt | 1.0127 |  |  | noise_opt | schematic with the extraction's loads |
-| ENC at the chosen input width over the sweep's lowest | at most 1.02, tt | 1.0061 |  |  | noise_opt | schematic with the extraction's loads |
-| SHI - IN at the operating point (mV), project row R1 | -5 to 5 | 0.29 | 0.90 | -0.16 | op | schematic with the extraction's loads |
-| holder current at the operating point (nA), project row R6 | 0 to 250 | 120.6 | 46.8 | 204.6 | op | schematic with the extraction's loads |
-| least Vds over saturation of 115 devices (mV), project row R15 | at least 100 | 111.5 | 109.2 | 107.5 | op | schematic with the extraction's loads |
+| threshold before the 64th pulse minus before EN (e-), project row R17 | -40 to 40 | -0.04 | -7.9 | 13.1 | function | extracted |
+| undershoot 3 to 30 us after 3000 e- (% of peak), project row R12 | at most 1 | 0.03 | 0.03 | 0.05 | pulse | extracted |
+| baseline shift with 0.35 nA leakage (mV) | at most 5 (stretch) | 0.09 | 0.26 | 0.07 | leakage | extracted |
+| holder start from zero current (ms), project row | at most 100 | 20.2 | 23.9 | 15.0 | holder_start | extracted |
+| holder lag, leakage 0 to 0.35 nA in 100 ms (mV), project row | at most 10 | 0.89 | 4.51 | 1.74 | holder_ramp | extracted |
+| CSA loop phase margin (deg) | at least 60 | 67.3 | 67.7 | 67.5 | csa_loop | schematic with the extraction's loads |
+| shaper loop phase margin (deg) | at least 60 | 75.2 | 77.6 | 72.1 | shaper_loop | schematic with the extraction's loads |
+| ENC at the chosen tau over the sweep's lowest | at most 1.02, tt | 1.0159 |  |  | noise_opt | schematic with the extraction's loads |
+| ENC at the chosen input width over the sweep's lowest | at most 1.02, tt | 1.0062 |  |  | noise_opt | schematic with the extraction's loads |
+| SHI - IN at the operating point (mV), project row R1 | -5 to 5 | -0.60 | -0.04 | -1.03 | op | schematic with the extraction's loads |
+| holder current at the operating point (nA), project row R6 | 0 to 250 | 123.3 | 46.4 | 210.9 | op | schematic with the extraction's loads |
+| least Vds over saturation of 115 devices (mV), project row R15 | at least 100 | 111.5 | 109.2 | 108.3 | op | schematic with the extraction's loads |
 | reset floor with no leakage (nA), project row | at least 0.1 | 0.18 | 0.39 | 0.19 | op | schematic with the extraction's loads |
-| SHO - VBL with no leakage (mV), project row | -5 to 5 | -0.01 | 1.33 | -1.66 | op | schematic with the extraction's loads |
-| SHO - VBL with 3 nA of leakage (mV), project row | -5 to 5 | 0.39 | 1.94 | -1.28 | op | schematic with the extraction's loads |
+| SHO - VBL with no leakage (mV), project row | -5 to 5 | -0.00 | 1.32 | -1.65 | op | schematic with the extraction's loads |
+| SHO - VBL with 3 nA of leakage (mV), project row | -5 to 5 | 0.39 | 1.93 | -1.28 | op | schematic with the extraction's loads |
 | bias reference 100 us after power-up (ratio) | 0.95 to 1.05 | 1.000 | 0.998 | 1.000 | startup | schematic (bias) |
 | HIT within 0.1 mV of a trip point: distance from a rail (of VDD), project row R18 | at most 0.1 | 0.014 | 0.016 | 0.010 | disc | schematic (discriminator) |
-| ENC of the extracted core alone, 1.3 pF, 0.35 nA, the discriminator's load (e- rms) | at most 250 | 143.8 | 127.8 | 162.5 | core_noise (signoff/hawcs_core.toml) | extracted |
+| ENC of the extracted core alone, 1.3 pF, 0.35 nA, the discriminator's load (e- rms) | at most 250 | 147.0 | 130.6 | 166.1 | core_noise (signoff/hawcs_core.toml) | extracted |
 
-Outside CI, on commit d07a9ea's tree (Rsh 2430 um, MBL L = 12, before the crossings' fixes; make crossings and make supply-sweep were not run again on the final shaping): the crossings of the ranges (doc/crossings.md, `make crossings`), the
-disturbance from 10 kHz to 10 MHz (doc/supply_sweep.md, `make supply-sweep`) and review R4's ledger of
-IN's capacitances (doc/in_ledger.md, `make ledger`: 1.70 fF to nodes that do not ride VDD, budget 2.8).
+The linearity bench's transient steps at most 10 ns, which reads INL up to 0.06% FS low at the fastest
+crossing. At a 2.5 ns ceiling, where halving it moves INL by under 0.05% FS (the row inl_fine of
+signoff/records.toml: `signoff sim signoff/records.toml linearity --corner CORNER`, commit 4e54ee1,
+extracted), INL is 0.66 / 0.65 / 0.39 % FS at tt / ss_cold / ff_hot and at most 0.94% FS at the crossings.
+
+Outside CI: the crossings of the ranges (doc/crossings.md, `make crossings`: every row met at the five
+crossings, commit 4e54ee1) and review R4's ledger of IN's capacitances (doc/in_ledger.md, `make
+ledger`: 1.70 fF to nodes that do not ride VDD, budget 2.8; the current extraction). The disturbance
+from 10 kHz to 10 MHz (doc/supply_sweep.md, `make supply-sweep`) is still the record of commit
+d07a9ea's tree (Rsh 2430 um, A2's fold at 0.25 uA), not run again since.
 What is not met or not built yet is listed, with its reason, in `signoff/pending`. The review table is
 doc/design_review.rst, the design's failures and their fixes doc/design-notes.md.
 
@@ -106,34 +113,32 @@ On a fresh machine of this kind, from the project's root:
 ## Cost of the sign-off
 
 Each bench's runs in the sign-off run named above, their wall times summed (every ngspice run is one
-thread; the run shared the 8 cores with nothing else of the project's, at times with scratch runs):
+thread; the run had the 8 cores to itself):
 
 | bench | runs | minutes |
 |---|---|---|
-| csa_loop | 3 | 0.7 |
-| dac | 3 | 5.3 |
-| disc | 3 | 14.9 |
-| function | 3 | 16.1 |
-| holder_ramp | 3 | 3.2 |
-| holder_start | 3 | 3.9 |
-| leakage | 3 | 0.4 |
-| linearity | 3 | 4.8 |
-| noise | 3 | 1.5 |
-| noise_opt | 1 | 7.7 |
-| op | 3 | 9.9 |
-| power | 1 | 15.1 |
-| pulse | 3 | 2.3 |
-| shaper_loop | 3 | 0.9 |
-| startup | 3 | 1.2 |
-| supply | 3 | 3.5 |
-| trim | 30 | 80.1 |
+| csa_loop | 3 | 0.8 |
+| dac | 3 | 4.6 |
+| disc | 3 | 15.4 |
+| function | 3 | 10.5 |
+| holder_ramp | 3 | 2.9 |
+| holder_start | 3 | 3.0 |
+| leakage | 3 | 0.3 |
+| linearity | 3 | 4.1 |
+| noise | 3 | 1.3 |
+| noise_opt | 1 | 6.5 |
+| op | 3 | 7.5 |
+| power | 1 | 9.0 |
+| pulse | 3 | 1.7 |
+| shaper_loop | 3 | 0.7 |
+| startup | 3 | 0.8 |
+| supply | 3 | 3.1 |
+| trim | 30 | 62.9 |
 
-The whole `signoff run signoff/hawcs.toml` of commit c19994f took 1624 s on 8 cores and 156 CPU minutes
-(9341 s user), and signoff/hawcs_core.toml 49 s and 2 CPU minutes: over the 120 CPU minutes that the
-sign-off aims at. The whole of CI (`.ci/run`) on a clean clone of f5d7fc2, with the trim search's
-solved start and the power bench's smooth clock, took 23 min 51 s on 8 cores and about 149 core-minutes
-(147.6 user, 1.8 sys): within the 150 that CI allows, over the 120 aimed at. Most of it is the trim row's 30 mismatch samples (about
-2.7 minutes each: a 0.85 ms search of the whole channel, then nine trials at two codes), the function bench
+The whole `signoff run signoff/hawcs.toml` of commit 4e54ee1 took 20 min 31 s on 8 cores and 138 CPU
+minutes (136.2 user, 1.6 sys), and signoff/hawcs_core.toml 64 s and 2.5 CPU minutes: over the 120 CPU
+minutes that the sign-off aims at, within the 150 that CI allows. Most of it is the trim row's 30 mismatch samples (about
+2.1 minutes each: a 0.85 ms search of the whole channel, then nine trials at two codes), the function bench
 (three corners of a search and 64 pulses) and the discriminator's and power benches. See signoff/pending
 (sign-off time).
 

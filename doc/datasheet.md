@@ -37,45 +37,48 @@ supply; review R13).
 
 ## Electrical characteristics
 
-From the clean run that `signoff run signoff/hawcs.toml --only faults` made of commit f5d7fc2's tree,
-2026-12-24 (the drawn core extracted unless the last column says schematic; see README.md):
+From `signoff run signoff/hawcs.toml` and `signoff run signoff/hawcs_core.toml` of commit 4e54ee1,
+2026-12-25 (the drawn core extracted unless the last column says schematic; see README.md):
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| ENC, 1.3 pF and 0.35 nA with its shot noise on IN (e- rms) | at most 250; 170 at tt (stretch) | 146.3 | 129.9 | 165.3 | noise | extracted |
-| peaking time, 3000 e- (us) | 0.7 to 1.4 | 1.026 | 1.137 | 0.908 | pulse | extracted |
-| INL, 500 to 6000 e- (% FS) | at most 2 | 1.16 | 1.18 | 0.64 | linearity | extracted |
-| trimmed threshold dispersion, 30 mismatch samples, noiseless (e- sigma) | at most 40, tt | 23.5 |  |  | trim | extracted |
-| the same at trim code 16 before the search (e- sigma), reported | 500 (stretch) | 87.5 |  |  | trim | extracted |
-| largest trim step (e-) | at most 100 | 43.2 | 50.1 | 36.4 | dac | extracted |
-| supply disturbance, 20 mVpp square at 1 MHz, board return (e- peak) | at most 150 | 34.7 | 40.5 | 44.5 | supply | extracted |
-| the same, chip alone (e- peak), reported |  | 36.9 | 42.0 | 46.6 | supply | extracted |
-| the same at 100 kHz, board return (e- peak), project row R14 | at most 150 | 54.2 | 45.4 | 58.3 | supply | extracted |
-| the same at 100 kHz, chip alone (e- peak), reported |  | 62.8 | 56.2 | 64.7 | supply | extracted |
+| ENC, 1.3 pF and 0.35 nA with its shot noise on IN (e- rms) | at most 250; 170 at tt (stretch) | 149.5 | 132.7 | 169.0 | noise | extracted |
+| peaking time, 3000 e- (us) | 0.7 to 1.4 | 1.026 | 1.139 | 0.906 | pulse | extracted |
+| INL, 500 to 6000 e- (% FS) | at most 2 | 0.65 | 0.65 | 0.39 | linearity | extracted |
+| trimmed threshold dispersion, 30 mismatch samples, noiseless (e- sigma) | at most 40, tt | 18.3 |  |  | trim | extracted |
+| the same at trim code 16 before the search (e- sigma), reported | 500 (stretch) | 121.4 |  |  | trim | extracted |
+| largest trim step (e-) | at most 100 | 43.6 | 50.0 | 37.1 | dac | extracted |
+| supply disturbance, 20 mVpp square at 1 MHz, board return (e- peak) | at most 150 | 30.7 | 34.6 | 39.7 | supply | extracted |
+| the same, chip alone (e- peak), reported |  | 33.0 | 36.1 | 41.9 | supply | extracted |
+| the same at 100 kHz, board return (e- peak), project row R14 | at most 150 | 52.0 | 42.3 | 56.2 | supply | extracted |
+| the same at 100 kHz, chip alone (e- peak), reported |  | 60.8 | 53.2 | 62.6 | supply | extracted |
 | HIT edges from the ripples alone, project row R14 | 0 | 0 | 0 | 0 | supply | extracted |
-| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 44.3 |  |  | power | extracted |
+| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 42.1 |  |  | power | extracted |
 | count of 64 pulses of 3000 e- at 100 kHz after the trim search | 64 | 64 | 64 | 64 | function | extracted |
-| threshold before the 64th pulse minus before EN (e-), project row R17 | -40 to 40 | 35.8 | 38.2 | 32.6 | function | extracted |
-| undershoot 3 to 30 us after 3000 e- (% of peak), project row R12 | at most 1 | 0.21 | 0.38 | 0.17 | pulse | extracted |
-| baseline shift with 0.35 nA leakage (mV) | at most 5 (stretch) | 0.09 | 0.25 | 0.07 | leakage | extracted |
-| holder start from zero current (ms), project row | at most 100 | 20.2 | 23.7 | 14.9 | holder_start | extracted |
-| holder lag, leakage 0 to 0.35 nA in 100 ms (mV), project row | at most 10 | 0.92 | 4.31 | 1.74 | holder_ramp | extracted |
-| CSA loop phase margin (deg) | at least 60 | 67.1 | 67.5 | 67.5 | csa_loop | schematic with the extraction's loads |
-| shaper loop phase margin (deg) | at least 60 | 74.0 | 76.7 | 70.7 | shaper_loop | schematic with the extraction's loads |
-| ENC at the chosen tau over the sweep's lowest | at most 1.02, tt | 1.0127 |  |  | noise_opt | schematic with the extraction's loads |
-| ENC at the chosen input width over the sweep's lowest | at most 1.02, tt | 1.0061 |  |  | noise_opt | schematic with the extraction's loads |
-| SHI - IN at the operating point (mV), project row R1 | -5 to 5 | 0.29 | 0.90 | -0.16 | op | schematic with the extraction's loads |
-| holder current at the operating point (nA), project row R6 | 0 to 250 | 120.6 | 46.8 | 204.6 | op | schematic with the extraction's loads |
-| least Vds over saturation of 115 devices (mV), project row R15 | at least 100 | 111.5 | 109.2 | 107.5 | op | schematic with the extraction's loads |
+| threshold before the 64th pulse minus before EN (e-), project row R17 | -40 to 40 | -0.04 | -7.9 | 13.1 | function | extracted |
+| undershoot 3 to 30 us after 3000 e- (% of peak), project row R12 | at most 1 | 0.03 | 0.03 | 0.05 | pulse | extracted |
+| baseline shift with 0.35 nA leakage (mV) | at most 5 (stretch) | 0.09 | 0.26 | 0.07 | leakage | extracted |
+| holder start from zero current (ms), project row | at most 100 | 20.2 | 23.9 | 15.0 | holder_start | extracted |
+| holder lag, leakage 0 to 0.35 nA in 100 ms (mV), project row | at most 10 | 0.89 | 4.51 | 1.74 | holder_ramp | extracted |
+| CSA loop phase margin (deg) | at least 60 | 67.3 | 67.7 | 67.5 | csa_loop | schematic with the extraction's loads |
+| shaper loop phase margin (deg) | at least 60 | 75.2 | 77.6 | 72.1 | shaper_loop | schematic with the extraction's loads |
+| ENC at the chosen tau over the sweep's lowest | at most 1.02, tt | 1.0159 |  |  | noise_opt | schematic with the extraction's loads |
+| ENC at the chosen input width over the sweep's lowest | at most 1.02, tt | 1.0062 |  |  | noise_opt | schematic with the extraction's loads |
+| SHI - IN at the operating point (mV), project row R1 | -5 to 5 | -0.60 | -0.04 | -1.03 | op | schematic with the extraction's loads |
+| holder current at the operating point (nA), project row R6 | 0 to 250 | 123.3 | 46.4 | 210.9 | op | schematic with the extraction's loads |
+| least Vds over saturation of 115 devices (mV), project row R15 | at least 100 | 111.5 | 109.2 | 108.3 | op | schematic with the extraction's loads |
 | reset floor with no leakage (nA), project row | at least 0.1 | 0.18 | 0.39 | 0.19 | op | schematic with the extraction's loads |
-| SHO - VBL with no leakage (mV), project row | -5 to 5 | -0.01 | 1.33 | -1.66 | op | schematic with the extraction's loads |
-| SHO - VBL with 3 nA of leakage (mV), project row | -5 to 5 | 0.39 | 1.94 | -1.28 | op | schematic with the extraction's loads |
+| SHO - VBL with no leakage (mV), project row | -5 to 5 | -0.00 | 1.32 | -1.65 | op | schematic with the extraction's loads |
+| SHO - VBL with 3 nA of leakage (mV), project row | -5 to 5 | 0.39 | 1.93 | -1.28 | op | schematic with the extraction's loads |
 | bias reference 100 us after power-up (ratio) | 0.95 to 1.05 | 1.000 | 0.998 | 1.000 | startup | schematic (bias) |
 | HIT within 0.1 mV of a trip point: distance from a rail (of VDD), project row R18 | at most 0.1 | 0.014 | 0.016 | 0.010 | disc | schematic (discriminator) |
-| ENC of the extracted core alone, 1.3 pF, 0.35 nA, the discriminator's load (e- rms) | at most 250 | 143.8 | 127.8 | 162.5 | core_noise (signoff/hawcs_core.toml) | extracted |
+| ENC of the extracted core alone, 1.3 pF, 0.35 nA, the discriminator's load (e- rms) | at most 250 | 147.0 | 130.6 | 166.1 | core_noise (signoff/hawcs_core.toml) | extracted |
 
 The trim search's codes and the thresholds of the 30 mismatch samples are in that run's trim records;
-the dispersion after the search is 23.5 e- sigma (row 40). ENC is an estimate from .noise with the
+the dispersion after the search is 18.3 e- sigma (row 40). The INL figures come from a transient
+stepped at most 10 ns; at 2.5 ns (row inl_fine of signoff/records.toml, same commit, extracted) they are
+0.66 / 0.65 / 0.39 % FS at tt / ss_cold / ff_hot, and at most 0.94% FS at the crossings of
+doc/crossings.md. ENC is an estimate from .noise with the
 strip's and the reset's shot noise at 2qIL each (bench noise).
 
 ## Curves

@@ -371,7 +371,10 @@ marks a copy of a run's deck or of the extraction edited by hand, not the design
   (scratch edits of the extraction, 2.5 ns): fold 0.5 uA, 1.72% (SHI 4 mV under IN); fold 1 uA, 1.32%
   (SHI 3 mV under IN). Fix: load M5 two bias units (1 uA), fold cascode M4 and load cascode M6 four
   times wider at the same density, fold sink MS 96 unit fingers so that A2's input keeps the CSA input's
-  density (SHI - IN -0.60 / -0.04 / -1.03 mV, op). With 95 fingers INL at ss_rc_low was 1.16%.
+  density (SHI - IN -0.60 / -0.04 / -1.03 mV, op). With 95 fingers INL at ss_rc_low was 1.16%; the
+  final design (with the later repairs below) gives 0.93% there at 2.5 ns, 0.87% at 10 ns, and at most
+  0.94% at any crossing (make crossings, doc/crossings.md); at 1.25 ns ss_rc_low reads 0.94%, within
+  0.02% FS of the 2.5 ns figure.
 - **The threshold under a pulse train climbed again (R17).** With A2's faster output the function bench
   read 35.9 / 37.0 / 43.5 e- (tt / ss_cold / ff_hot; row 40; 95 fingers: 36.3 / 42.5 / 46.5). The holder's
   gate closed 0.25 us after A2O crossed it (comparator output GC slewed by its 0.25 uA tail through 30 fF

@@ -58,7 +58,7 @@ build/signoff/hawcs/spec/table.md.
 | the same at 100 kHz, board return (e- peak), project row R14 | at most 150 | 52.0 | 42.3 | 56.2 | supply | extracted |
 | the same at 100 kHz, chip alone (e- peak), reported |  | 60.8 | 53.2 | 62.6 | supply | extracted |
 | HIT edges from the ripples alone, project row R14 | 0 | 0 | 0 | 0 | supply | extracted |
-| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 42.1 |  |  | power | extracted |
+| power, counting 3000 e- at 100 kHz, logic on kit cells (uW) | at most 70, tt | 42.1 |  |  | power | core extracted, logic as kit-cell netlists without layout parasitics |
 | count of 64 pulses of 3000 e- at 100 kHz after the trim search | 64 | 64 | 64 | 64 | function | extracted |
 | threshold before the 64th pulse minus before EN (e-), project row R17 | -40 to 40 | -0.04 | -7.9 | 13.1 | function | extracted |
 | undershoot 3 to 30 us after 3000 e- (% of peak), project row R12 | at most 1 | 0.03 | 0.03 | 0.05 | pulse | extracted |

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {hawcs_shaper: first-order CR-RC after pole-zero cancellation. Cpz (100 unit MIMs, N*Cf) and Mpz (in hawcs_rpz)
-go straight into A2's summing node SHI (review R1); A2 is a folded cascode whose input copies 4 of the CSA's
-25 input fingers at the same current density, so SHI sits at IN's voltage. Rsh||Csh is the CR, R2-C2 (to VDD)
+go straight into A2's summing node SHI (review R1); A2 is a folded cascode whose input copies 3 of the CSA's
+19 input fingers at the same current density, so SHI sits at IN's voltage. Rsh||Csh is the CR, R2-C2 (to VDD)
 the RC; tau = 0.72 us each (tau parameter scales both resistors, for the .noise sweep). A2 has a follower
 output. The baseline holder returns current into SHI so that SHO rests at VBL (reviews R5, R6): it integrates
 SHO - VBL while SHO is below VBL + 12 mV, and, once SHO has stayed above that gate longer than any pulse
@@ -33,7 +33,7 @@ C {lab_pin.sym} 180 100 0 0 {name=l_M1_G lab=SHG}
 C {lab_pin.sym} 220 100 0 1 {name=l_M1_B lab=VDD}
 T {A2 input: 3 of the 19 CSA input fingers (6.4 um,
 same L), 0.95 uA (3/19 of the CSA current), same
-density: SHI - IN within 1 mV (review R1)} 260 60 0 0 0.16 0.16 {}
+density: SHI - IN within 1.1 mV (review R1)} 260 60 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 100 0 0 {name=M2 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,13 +74,13 @@ C {lab_pin.sym} 220 330 0 1 {name=l_MS_D lab=F}
 C {lab_pin.sym} 220 390 0 1 {name=l_MS_S lab=VSS}
 C {lab_pin.sym} 180 360 0 0 {name=l_MS_G lab=ND}
 C {lab_pin.sym} 220 360 0 1 {name=l_MS_B lab=VSS}
-T {fold sink, 63 unit fingers against the diode's
+T {fold sink, 96 unit fingers against the diode's
 24 (1 um each; unequal widths gave the narrow-width
-error): A2's input at the CSA input's density, so
-SHI - IN is under 0.3 mV at three corners and Mpz
-copies Mf's large-signal current (review R17: 0.9
-mV left a slow tail after each pulse); sink wide
-for 100 mV of headroom (R15)} 260 320 0 0 0.16 0.16 {}
+error): the input's 0.95 uA plus the fold's 1 uA,
+A2's input at the CSA input's density, so SHI - IN
+is within 1.1 mV at three corners (95 fingers: 1.1
+mV the other way) and Mpz copies Mf's large-signal
+current; sink wide for 100 mV of headroom (R15)} 260 320 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 360 0 0 {name=M4 L=0.5 W=18 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,7 +90,10 @@ C {lab_pin.sym} 640 330 0 1 {name=l_M4_D lab=O}
 C {lab_pin.sym} 640 390 0 1 {name=l_M4_S lab=F}
 C {lab_pin.sym} 600 360 0 0 {name=l_M4_G lab=VCN}
 C {lab_pin.sym} 640 360 0 1 {name=l_M4_B lab=VSS}
-T {fold cascode, 0.25 uA} 680 320 0 0 0.16 0.16 {}
+T {fold cascode, 1 uA, four times the 0.25 uA
+device's width: at 0.25 uA a 6000 e- charge cut it
+off and A2 slewed (INL 2.09% FS at ss, -20 C, low R
+and C)} 680 320 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 360 0 0 {name=M5 L=4 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,7 +103,7 @@ C {lab_pin.sym} 1060 330 0 1 {name=l_M5_S lab=VDD}
 C {lab_pin.sym} 1060 390 0 1 {name=l_M5_D lab=Y}
 C {lab_pin.sym} 1020 360 0 0 {name=l_M5_G lab=VBP}
 C {lab_pin.sym} 1060 360 0 1 {name=l_M5_B lab=VDD}
-T {load, 0.25 uA} 1100 320 0 0 0.16 0.16 {}
+T {load, two bias units (1 uA): the fold's current} 1100 320 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 360 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,8 +113,8 @@ C {lab_pin.sym} 1480 330 0 1 {name=l_M6_S lab=Y}
 C {lab_pin.sym} 1480 390 0 1 {name=l_M6_D lab=O}
 C {lab_pin.sym} 1440 360 0 0 {name=l_M6_G lab=VCP}
 C {lab_pin.sym} 1480 360 0 1 {name=l_M6_B lab=VDD}
-T {load cascode (O stays low here: A2O rests at
-VBL)} 1520 320 0 0 0.16 0.16 {}
+T {load cascode, 1 uA at the 0.25 uA device's
+density (O stays low here: A2O rests at VBL)} 1520 320 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 620 0 0 {name=CC2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 590 0 0 {name=l_CC2_c0 lab=O}
 C {lab_pin.sym} 200 650 0 0 {name=l_CC2_c1 lab=VDD}

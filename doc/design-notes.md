@@ -352,7 +352,8 @@ three corners unless one is named; scratch variants of a run's deck are named as
   1.5 instead of 2 minutes.
 - **The planted shaper fault went unseen.** With the faster A2 and the longer tau, R2 given Rsh's length
   peaked at 1.386 us at ss_cold, inside the 1.4 us row, and the fault was not caught. The design is not
-  made slower for it: the planted slip is now Csh given C2's size (tests/faults/shaper_csh_size.patch).
+  made slower for it: the planted slip became Csh given C2's size, and later Rsh with a digit dropped
+  (tests/faults/shaper_rsh_digit.patch, caught by the peaking row at every corner).
 - **The power bench's clock.** Its pulse clock's 1 ns corners were breakpoints, as in the trim bench
   before: 12 minutes of the sign-off. The clock is now a smooth tanh of a sine, as the trim bench's was.
 
